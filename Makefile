@@ -1,0 +1,30 @@
+# bunker-rail: netlists, tests, one bench at one corner, the whole sign-off.
+#   make netlists                     xschem leaf cells -> build/netlist/*.spice
+#   make test                         pytest (measurement and trim procedure tests)
+#   make bench BENCH=whole CORNER=tt  one bench at one corner (signoff sim)
+#   make signoff                      the whole sign-off of every configuration
+CELLS  := bias ota pass divider taptree
+NETS   := $(CELLS:%=build/netlist/%.spice)
+BENCH  ?= whole
+CORNER ?= tt
+CONFIG := signoff/bunker_rail.toml
+
+.PHONY: all netlists test bench signoff clean
+all: netlists
+
+netlists: $(NETS)
+
+build/netlist/%.spice: ip/%/%.sch scripts/netlist.sh
+	scripts/netlist.sh $*
+
+test:
+	python3 -m pytest -q tests
+
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,197 @@
+"""Measurements of the bunker-rail benches.
+
+Each deck writes its waveforms with ngspice's `wrdata` (wr_singlescale, wr_vecnames) into its
+run folder; these functions turn them into the figures that the specification defines.
+Every function raises MeasureError rather than return a guess: a missing file or column, a
+garbled or non-finite number, a window with no samples or a level that is never crossed is
+a failed measurement, never a zero.
+"""
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made."""
+
+
+# ------------------------------------------------------------------ reading
+
+def read_table(path, names=None):
+    """Read a wrdata file with a header line of vector names.
+
+    Returns {name: float array}. Complex vectors appear as two columns; wrdata names them
+    once, so a header with fewer names than columns is read as (name -> real, imag) pairs
+    only where `names` asks for it through read_complex. Here every column must be named.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError("no data file %s" % path)
+    with open(path) as fh:
+        lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError("%s: fewer than two data rows" % path)
+    head = lines[0].split()
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(head):
+            raise MeasureError("%s line %d: %d fields, header has %d" % (path, i, len(parts), len(head)))
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError:
+            raise MeasureError("%s line %d: not a number: %r" % (path, i, ln))
+        if not all(math.isfinite(v) for v in vals):
+            raise MeasureError("%s line %d: non-finite value" % (path, i))
+        rows.append(vals)
+    data = np.array(rows)
+    table = {}
+    for j, name in enumerate(head):
+        table[name.lower()] = data[:, j]
+    if names:
+        for n in names:
+            if n.lower() not in table:
+                raise MeasureError("%s: no column %s (has %s)" % (path, n, ", ".join(head)))
+    return table
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError("no column %s" % name)
+
+
+# ------------------------------------------------------------------ time domain
+
+def window(t, y, t0, t1):
+    """Samples of y with t0 <= t <= t1; at least two of them."""
+    if t1 <= t0:
+        raise MeasureError("empty window %g..%g" % (t0, t1))
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("fewer than two samples in %g..%g" % (t0, t1))
+    return t[sel], y[sel]
+
+
+def plateau(t, y, t0, t1, tol=None):
+    """Time-weighted mean of y over [t0, t1]; with tol, fail unless max - min <= tol."""
+    tw, yw = window(t, y, t0, t1)
+    if tol is not None and (yw.max() - yw.min()) > tol:
+        raise MeasureError("not settled in %g..%g: spread %g > %g" % (t0, t1, yw.max() - yw.min(), tol))
+    return float(np.trapezoid(yw, tw) / (tw[-1] - tw[0]))
+
+
+def first_crossing(t, y, level, rising=True, after=None):
+    """Time at which y first crosses level (upward if rising), linearly interpolated."""
+    t = np.asarray(t)
+    y = np.asarray(y)
+    start = 0 if after is None else int(np.searchsorted(t, after))
+    for i in range(max(start, 1), len(t)):
+        a, b = y[i - 1], y[i]
+        hit = (a < level <= b) if rising else (a > level >= b)
+        if hit:
+            return float(t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a))
+    raise MeasureError("level %g never crossed %s" % (level, "upward" if rising else "downward"))
+
+
+def peak(t, y, t0=None, t1=None):
+    if t0 is not None:
+        t, y = window(t, y, t0, t1)
+    if len(y) == 0:
+        raise MeasureError("no samples")
+    return float(np.max(y))
+
+
+def undershoot_mv(t, v, t_before, t_from, t_end):
+    """VOUT just before the ramp minus the lowest VOUT from t_from to t_end, in mV."""
+    v0 = value_at(t, v, t_before)
+    _, vw = window(t, v, t_from, t_end)
+    return 1e3 * (v0 - float(vw.min()))
+
+
+def recovery_pct(t, v, t_before, t_ramp_end, t_from=50e-6, t_to=200e-6):
+    """Largest abs(V - V(before))/V(before) from t_from to t_to after the ramp ends, in %."""
+    v0 = value_at(t, v, t_before)
+    if v0 <= 0:
+        raise MeasureError("VOUT before the ramp is %g V" % v0)
+    _, vw = window(t, v, t_ramp_end + t_from, t_ramp_end + t_to)
+    return 100.0 * float(np.max(np.abs(vw - v0))) / v0
+
+
+def value_at(t, y, t0):
+    """y at t0, linearly interpolated; t0 must lie inside the record."""
+    if t0 < t[0] or t0 > t[-1]:
+        raise MeasureError("time %g outside the record %g..%g" % (t0, t[0], t[-1]))
+    return float(np.interp(t0, t, y))
+
+
+def slope(t, y, t0, t1):
+    """Least-squares slope of y over [t0, t1], per second."""
+    tw, yw = window(t, y, t0, t1)
+    return float(np.polyfit(tw, yw, 1)[0])
+
+
+# ------------------------------------------------------------------ frequency domain
+
+def complex_column(table, name):
+    """A complex vector written by wrdata as two columns: NAME (real) and the next one."""
+    keys = list(table.keys())
+    k = name.lower()
+    if k not in table:
+        raise MeasureError("no column %s" % name)
+    j = keys.index(k)
+    if j + 1 >= len(keys):
+        raise MeasureError("no imaginary column after %s" % name)
+    return table[k] + 1j * table[keys[j + 1]]
+
+
+def phase_margin(f, lg):
+    """Phase margin (deg) and unity-gain frequency (Hz) of the loop gain lg(f).
+
+    lg is the return ratio with its DC phase near 0 deg (negative feedback already
+    accounted for). PM = 180 + phase at the first downward crossing of |lg| = 1,
+    with the phase unwrapped from the lowest frequency.
+    """
+    f = np.asarray(f)
+    lg = np.asarray(lg)
+    mag = np.abs(lg)
+    if mag[0] <= 1.0:
+        raise MeasureError("loop gain %g at the lowest frequency is not above 1" % mag[0])
+    ph = np.degrees(np.unwrap(np.angle(lg)))
+    if abs(ph[0]) > 45.0:
+        raise MeasureError("loop gain phase %g deg at the lowest frequency: wrong sign or break" % ph[0])
+    for i in range(1, len(f)):
+        if mag[i - 1] >= 1.0 > mag[i]:
+            x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+            y0, y1 = 20 * math.log10(mag[i - 1]), 20 * math.log10(mag[i])
+            xu = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+            pu = ph[i - 1] + (xu - x0) * (ph[i] - ph[i - 1]) / (x1 - x0)
+            return 180.0 + pu, 10 ** xu
+    raise MeasureError("loop gain never falls through 1")
+
+
+def db_at(f, h, f0):
+    """20 log10 abs(h) at f0, interpolated in log frequency."""
+    f = np.asarray(f)
+    if f0 < f[0] or f0 > f[-1]:
+        raise MeasureError("%g Hz outside the sweep" % f0)
+    mag = 20 * np.log10(np.abs(np.asarray(h)))
+    return float(np.interp(math.log10(f0), np.log10(f), mag))
+
+
+# ------------------------------------------------------------------ picking a worst
+
+def worst_abs(values):
+    """The value of largest magnitude, sign kept; any non-finite value is an error."""
+    vals = list(values)
+    if not vals:
+        raise MeasureError("no values")
+    for v in vals:
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise MeasureError("non-finite value %r" % (v,))
+    best = vals[0]
+    for v in vals[1:]:
+        if abs(v) > abs(best):
+            best = v
+    return best
