@@ -10,18 +10,11 @@
 
 vin vsup 0 pwl 0 0 10u {vdd}
 rin vsup VIN 1
-vref vr0 0 1.2
-rref vr0 VREF 10k
-vt4 t4s 0 pwl 0 0 1u 0 1.01u {vlogic}
-rt4 t4s TRIM4 1k
-rt3 TRIM3 0 1k
-rt2 TRIM2 0 1k
-rt1 TRIM1 0 1k
-rt0 TRIM0 0 1k
+.include benches/pins_code16.sp
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
 * load: I(t) x smooth collapse of VOUT below 0.2 V
 vlset lset 0 pwl 0 0 600u 0 610u 100u 1200u 100u 1210u 1m 1800u 1m
-bload VOUT 0 i = {v(lset)} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
+bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 
 .control
 set num_threads=1

@@ -18,19 +18,19 @@ class MeasureError(Exception):
 
 # ------------------------------------------------------------------ reading
 
-def read_table(path, names=None):
+def read_table(path, names=None, min_rows=2):
     """Read a wrdata file with a header line of vector names.
 
-    Returns {name: float array}. Complex vectors appear as two columns; wrdata names them
-    once, so a header with fewer names than columns is read as (name -> real, imag) pairs
-    only where `names` asks for it through read_complex. Here every column must be named.
+    Returns {name: float array}. Every column must be named in the header; wrdata names a
+    complex vector's real and imaginary columns alike, so the second keeps its position
+    (see complex_column). At least min_rows data rows are required.
     """
     if not os.path.isfile(path):
         raise MeasureError("no data file %s" % path)
     with open(path) as fh:
         lines = [ln for ln in fh.read().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise MeasureError("%s: fewer than two data rows" % path)
+    if len(lines) < 1 + min_rows:
+        raise MeasureError("%s: fewer than %d data rows" % (path, min_rows))
     head = lines[0].split()
     rows = []
     for i, ln in enumerate(lines[1:], start=2):
@@ -47,7 +47,12 @@ def read_table(path, names=None):
     data = np.array(rows)
     table = {}
     for j, name in enumerate(head):
-        table[name.lower()] = data[:, j]
+        key = name.lower()
+        if key in table:            # wrdata repeats a complex vector's name: imaginary part
+            key += "#im"
+            if key in table:
+                raise MeasureError("%s: column %s appears more than twice" % (path, name))
+        table[key] = data[:, j]
     if names:
         for n in names:
             if n.lower() not in table:
@@ -135,15 +140,11 @@ def slope(t, y, t0, t1):
 # ------------------------------------------------------------------ frequency domain
 
 def complex_column(table, name):
-    """A complex vector written by wrdata as two columns: NAME (real) and the next one."""
-    keys = list(table.keys())
+    """A complex vector written by wrdata as two columns of the same name: real, imaginary."""
     k = name.lower()
-    if k not in table:
-        raise MeasureError("no column %s" % name)
-    j = keys.index(k)
-    if j + 1 >= len(keys):
-        raise MeasureError("no imaginary column after %s" % name)
-    return table[k] + 1j * table[keys[j + 1]]
+    if k not in table or k + "#im" not in table:
+        raise MeasureError("no complex column %s (real and imaginary)" % name)
+    return table[k] + 1j * table[k + "#im"]
 
 
 def phase_margin(f, lg):
@@ -195,3 +196,22 @@ def worst_abs(values):
         if abs(v) > abs(best):
             best = v
     return best
+
+
+def gain_margin_db(f, lg):
+    """Gain margin in dB: -20 log10 abs(lg) where the unwrapped phase first reaches -180 deg.
+
+    Returns +inf where the phase never reaches -180 deg inside the sweep (printed as a
+    large number by the caller is not allowed: the caller decides), so callers print it
+    only when finite.
+    """
+    f = np.asarray(f)
+    lg = np.asarray(lg)
+    ph = np.degrees(np.unwrap(np.angle(lg)))
+    for i in range(1, len(f)):
+        if ph[i - 1] > -180.0 >= ph[i]:
+            x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+            xc = x0 + (-180.0 - ph[i - 1]) * (x1 - x0) / (ph[i] - ph[i - 1])
+            mag = np.interp(xc, np.log10(f), 20 * np.log10(np.abs(lg)))
+            return float(-mag)
+    return float("inf")

@@ -1,0 +1,20 @@
+* linestep: regulating at VIN 2.0 V and 100 uA, VIN then rises to 3.3 V at 0.33 V/us (the
+* slope of the startup row). The start-up clamp's trigger has decayed by then, so only the
+* loop and its overshoot booster hold VOUT; VOUT must stay below 1.98 V.
+* scripts/post.py linestep prints vpeak_v (from the start of the rise) and vmin_v.
+.include ip/core.spice
+.include ip/bunker_rail.spice
+vin vsup 0 pwl 0 0 10u 2.0 600u 2.0 604u 3.3
+rin vsup VIN 1
+.include benches/pins_code16.sp
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+bload VOUT 0 i = 100u * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VOUT)
+tran 0.1u 900u
+wrdata linestep.dat v(VOUT)
+.endc
+.end
