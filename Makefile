@@ -14,7 +14,8 @@ all: netlists
 
 netlists: $(NETS)
 
-build/netlist/%.spice: ip/%/%.sch scripts/netlist.sh
+.SECONDEXPANSION:
+build/netlist/%.spice: ip/$$*/$$*.sch scripts/netlist.sh
 	scripts/netlist.sh $*
 
 test:
