@@ -2,6 +2,7 @@
 #   make netlists                     xschem leaf cells -> build/netlist/*.spice
 #   make test                         pytest (measurement and trim procedure tests)
 #   make bench BENCH=whole CORNER=tt  one bench at one corner (signoff sim)
+#   make startup-ramps                recorded start-up runs at 100 us, 200 us, 1 ms ramps (tt)
 #   make signoff                      the whole sign-off of every configuration
 CELLS  := bias ota pass divider taptree
 NETS   := $(CELLS:%=build/netlist/%.spice)
@@ -9,7 +10,7 @@ BENCH  ?= whole
 CORNER ?= tt
 CONFIG := signoff/bunker_rail.toml
 
-.PHONY: all netlists test bench signoff clean
+.PHONY: all netlists test bench signoff startup-ramps clean
 all: netlists
 
 netlists: $(NETS)
@@ -26,6 +27,10 @@ bench: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Recorded start-up runs at tt (design review DR1): 100 us, 200 us and 1 ms VIN ramps.
+startup-ramps: netlists
+	signoff sim $(CONFIG) startramp --corner tt --at tramp=1e-4,2e-4,1e-3 --out build/startup-ramps
 
 clean:
 	rm -rf build spec

@@ -9,12 +9,13 @@ rin vsup VIN 1
 .include benches/pins_code16.sp
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
 bload VOUT 0 i = 100u * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
+.csparam tstop = {tramp + 400u}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT)
-tran 0.2u {tramp + 400u}
+tran 0.2u $&tstop
 wrdata startramp.dat v(VOUT)
 .endc
 .end
