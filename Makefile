@@ -15,6 +15,12 @@ all: netlists
 
 netlists: $(NETS)
 
+# The divider and the tap tree are regular: their schematics are typed out by scripts.
+ip/divider/divider.sch: scripts/gen_divider.py
+	python3 scripts/gen_divider.py
+ip/taptree/taptree.sch: scripts/gen_taptree.py
+	python3 scripts/gen_taptree.py
+
 .SECONDEXPANSION:
 build/netlist/%.spice: ip/$$*/$$*.sch scripts/netlist.sh
 	scripts/netlist.sh $*
