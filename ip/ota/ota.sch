@@ -30,7 +30,7 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
 T {M2 VREF input, output side; the twin of M1, common-centroid pair when drawn} 460 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=1 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=D1}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=VIN}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VIN}
-T {M3 mirror diode: one unit finger of the pass device (10/0.5, same kit bin), so VSG3 = VSGpass at equal current density (balance condition)} 880 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=10 nf=1 mult=1
+T {M3 mirror diode: one unit finger of the pass device (18/1, same kit bin: W 15-20 um, L 1-2 um), so VSG3 = VSGpass at equal current density (balance condition); L = 1 um rather than 0.5 um cuts the output conductance that sets the systematic offset at 5.5 V} 880 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=1 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=D1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=VIN}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VIN}
-T {M4 mirror output: one pass unit finger; pass/M4 = 204 fingers = Ipass/IM4 = 102 uA / 0.5 uA at the 100 uA point} 1300 40 0 0 0.16 0.16 {}
+T {M4 mirror output: one pass unit finger 18/1; pass/M4 = 204 fingers = Ipass/IM4 = 102 uA / 0.5 uA at the 100 uA point} 1300 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=M5A L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

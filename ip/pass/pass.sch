@@ -10,7 +10,7 @@ C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=GATE}
 C {iopin.sym} -300 -300 0 0 {name=p4 lab=VOUT}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=BST}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP L=0.5 W=10 nf=1 mult=204
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP L=1 W=18 nf=1 mult=204
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VOUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VIN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VIN}
-T {MP pass: 204 unit fingers of 10/0.5 (2.04 mm). 204 = Ipass/IM4 = (100 uA + 2 uA divider)/0.5 uA, the balance condition at mid-load; 1 mA at VSD 0.2 V with gate >= 0.8 V at ss, -40 C, 2.0 V} 40 40 0 0 0.16 0.16 {}
+T {MP pass: 204 unit fingers of 18/1 (3.67 mm). 204 = Ipass/IM4 = (100 uA + 2 uA divider)/0.5 uA, the balance condition at mid-load; 1 mA at VSD 0.2 V with the gate near 0.7 V at ss, -40 C, 2.0 V; L = 1 um for a low output conductance (systematic offset at 5.5 V)} 40 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=RZ W=0.35 L=48 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=GATE}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=RZM}
