@@ -13,44 +13,50 @@ lowers the pass current. Cc = 45 pF (nine 5 pF MIM units) from the gate to VOUT 
 Rz = 44.6 kohm of res_high_po (0.35 x 48 um), so the zero stays in the left half plane
 (Rz > 1/gm_pass ~ 18 kohm at the 2 uA no-load current, also at 0.9x res at ff_hot).
 
-Operating point at tt, 3.3 V, 100 uA (loop bench deck, `.op`, device values printed from
-ngspice): gm2 = 9.45 uS, gds2 = 5.4 nS, gds4 = 0.246 uS, so the first-stage gain
-A1 = gm2/(gds2 + gds4) = 37.5 (31.5 dB), below the plan's ~40 to 46 dB because the L = 0.5 um
-mirror device is short; the pass device carries 102 uA with gm = 1.90 mS and gds = 43.7 uS.
+Operating point at tt, 3.3 V, 100 uA (the loop bench's deck from the sign-off run, `.op` at
+100 uA, device values printed by ngspice): gm2 = 9.36 uS, gds2 = 5.5 nS, gds4 = 60.0 nS, so
+the first-stage gain A1 = gm2/(gds2 + gds4) = 143 (43.1 dB, inside the plan's 40 to 46 dB);
+the pass device carries 102.0 uA with gm = 2.01 mS and gds = 10.0 uS.
 
 ## Balance condition and systematic offset
 
 The balance condition of the two-stage amplifier (textbook op-amp chapter, section 6.5)
 is applied to the pass stage: (W/L)pass/(W/L)M4 = Ipass/IM4 at the 100 uA mid-load point.
-M3, M4 and every pass finger are the same 10/0.5 um unit (one kit model bin: at L = 0.5 um
-the 5 V PMOS bins by width, 7 to 15 um here), so the ratio is a finger count:
-Ipass/IM4 = (100 uA load + 2 uA divider)/0.5 uA = 204 fingers. The pass device is one kit
-instance of that finger with mult = 204 (the kit's mismatch scales with mult); a single
-device with nf = 204 would select the kit's bin by its total width (2 mm), a different bin,
-so nf is not used (ngspice refused W = 2000 nf = 200 as having no model bin; run in a
-scratch deck).
+M3, M4 and every pass finger are the same 18/1 um unit, so they fall in one kit model bin
+(the 5 V PMOS bins by width and length: 15 to 20 um and 1 to 2 um here), and the ratio is a
+finger count: Ipass/IM4 = (100 uA load + 2 uA divider)/0.5 uA = 204 fingers. The pass
+device is one kit instance of that finger with mult = 204 (the kit's mismatch scales with
+mult); a single device with nf fingers selects its bin by its total width, a different bin
+(ngspice refused W = 2000 nf = 200 at L = 0.5 as having no model bin, in a scratch deck),
+so nf is not used.
 
-With equal finger geometry, VSG4 = VSGpass at equal current per finger, except for
-channel-length modulation: VSD4 = VSG4 = 0.868 V while VSDpass = VIN - VOUT = 1.50 V at
+With equal finger geometry VSG4 = VSGpass at equal current per finger, except for
+channel-length modulation: VSD4 = VSG4 = 0.971 V while VSDpass = VIN - VOUT = 1.500 V at
 3.3 V. In the manner of the textbook's Example 6.6-1 (section 6.6), with lambda taken as
-each device's own output slope gds/ID at its operating point (M4: 0.51 /V, pass:
-0.43 /V; mean 0.47 /V):
+each device's own output slope gds/ID at its operating point (M4: 0.125 /V, pass:
+0.098 /V; mean 0.112 /V):
 
-- at VSG4 the pass fingers would carry (1 + 0.47 x (1.50 - 0.868)) = 1.30 times their
-  share, 132 uA instead of 102 uA;
-- to carry 102 uA the gate must rise by dVSG = 30 uA / gm_pass = 30 uA / 1.90 mS = 15.9 mV;
-- referred to the input through A1 = 37.5: Vos = 15.9 mV / 37.5 = +0.42 mV, of the sign
-  fb above VREF (the gate must be raised).
+- at VSG4 the pass fingers would carry 1 + 0.112 x (1.500 - 0.971) = 1.059 times their
+  share, 108.0 uA instead of 102.0 uA;
+- to carry 102.0 uA the gate must rise by dVSG = 6.0 uA / gm_pass = 6.0 uA / 2.01 mS = 3.0 mV;
+- referred to the input through A1 = 143: Vos = 3.0 mV / 143 = +0.021 mV (fb above VREF).
 
-Simulated (offset bench, tt, schematic, no mismatch): offset.sys_mv = +0.363 mV. The hand
-figure is within 20% of it; the linear lambda model overstates a short device's current
-change over 0.63 V.
+Simulated (offset bench, sign-off run on the schematic, no mismatch): offset.sys_mv =
+-0.010 mV at tt, -0.176 mV at ss_cold (2.0 V, -40 C) and +0.345 mV at ff_hot (5.5 V,
+125 C). At tt both the hand figure and the simulation lie within 0.03 mV of zero, where
+effects the hand calculation leaves out (the pair's drain voltages, the mirror's own
+output conductance at unequal currents) are of the same size. At ff_hot VSDpass = 3.7 V:
+the same calculation gives 1 + 0.112 x 2.73 = 1.31, dVSG ~ 16 mV at the hotter corner's
+gm, and ~0.1 to 0.4 mV at the input.
+
+The first cut used a 10/0.5 um unit. Its output slope was four times larger (M4:
+0.51 /V) and A1 was 37.5: sys_mv was +0.36 mV at tt but +3.9 mV at ff_hot, and the load
+recovery at ff_hot 1.07% (docs/failures.md).
 
 Away from the balance point the offset follows the pass current: at no load the pass
 finger runs at 2/204 of M4's current density, at 1 mA at about 10 times it. Simulated
-(offset bench, tt): +5.90 mV at 0 A, -3.15 mV at 1 mA, offset.drift_mv = 9.06 mV
-(reported row). At ff_hot (5.5 V, 125 C) the pass device's VSD is 3.7 V and the no-load
-offset grows (whole bench, ff_hot: VOUT 1.824 V at 0 A).
+(offset bench, sign-off run): offset.drift_mv (0 A minus 1 mA) = 2.28 mV at tt, 1.70 mV at
+ss_cold, 6.08 mV at ff_hot (reported row).
 
 ## Start-up and overshoot protection
 

@@ -25,6 +25,15 @@ or from scratch decks of the blocks run with ngspice 45 during design.
 - Fix: the TRIM pins are DC levels in benches/pins_code16.sp (static levels of the
   always-on domain).
 
+## Systematic offset and load regulation at 5.5 V
+- Symptom: sign-off run on the schematic with the first 10/0.5 um pass unit: offset.sys_mv
+  = +3.92 mV at ff_hot (limit +-1 mV) and ramp.recovery_pct = 1.07% there (limit 1%).
+- Cause: at L = 0.5 um the unit's output slope gds/ID was ~0.5 /V; at 5.5 V the pass device
+  sits at VSD = 3.7 V against M4's 0.9 V, and the first-stage gain was only 37.5.
+- Fix: unit finger 18/1 um for M3, M4 and the 204 pass fingers: slope ~0.1 /V, A1 = 143.
+  Sign-off run: sys_mv -0.18 / -0.01 / +0.35 mV and recovery 0.10 / 0.14 / 0.35% at
+  ss_cold / tt / ff_hot.
+
 ## Bias current rose with VIN at ff_hot (bias cell)
 - Symptom: bias bench at ff_hot with the 1 ms ramp: delay_us = +42.8 us (limit 20 us).
 - Cause: at 5.5 V the K = 4 NMOS and the PMOS mirror output see ~4.5 V; impact ionisation,
@@ -36,7 +45,8 @@ or from scratch decks of the blocks run with ngspice 45 during design.
 
 ## Line step still overshoots (open)
 - Symptom: linestep bench (regulating at 2.0 V, 100 uA; VIN to 3.3 V at 0.33 V/us):
-  VOUT peaks at 2.41 V at tt (limit 1.98 V).
+  VOUT peaks at 2.46 V at tt, 2.64 V at ss_cold, 2.29 V at ff_hot (sign-off run on the
+  schematic; limit 1.98 V).
 - Cause: at rest the leaker returns the clamp node BST to VIN, so VIN must rise by about
   |Vt| before the clamp's diode conducts; the booster fires at fb - VREF ~ 40 mV but its
   output node YB carries the gates of 100 MPB copies and slews too slowly at 0.25 uA.
