@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT)
-tran 0.1u 500u
+tran 0.1u 500u 0 0.1u
 wrdata startup.dat v(VOUT)
 .endc
 .end

@@ -76,11 +76,13 @@ rows that fix VIN say so.
 | offset_drift (mV, 0 A minus 1 mA, reported) | - | 2.28 | 1.70 | 6.08 | reported |
 | bias_startup (us, 10 us / 1 ms ramps) | <= 20 | -4.2 / -533 | -1.0 / -249 | -6.1 / -15.4 | met |
 | startup_slow_peak (V, 100 us / 200 us / 1 ms ramps to 3.3 V) | <= 1.98 | 1.800 / 1.893 / 1.895 | 1.800 / 1.830 / 1.880 | 1.801 / 1.904 / 1.913 | met (own row) |
-| line_step_peak (V, VIN 2.0 -> 3.3 V at 0.33 V/us) | <= 1.98 | 2.46 | 2.64 | 2.29 | missed, pending |
+| line_step_peak (V, VIN 2.0 -> 3.3 V at 0.33 V/us) | <= 1.98 | 2.44 | 2.62 | 2.27 | missed, pending |
 | model_undershoot | <= 20% | - | - | - | not built, pending |
 
-The last two rows of the sign-off configuration that miss, and every part not built yet,
-are listed with their reasons in `signoff/pending`.
+line_step_peak is from `signoff sim ... linestep` at each corner after its deck got a 50 ns
+maximum time step (schematic); the sign-off run above read it with ngspice's default step.
+The rows that miss, and every part not built yet, are listed with their reasons in
+`signoff/pending`.
 
 ## Set-up on a fresh machine
 

@@ -45,9 +45,23 @@ or from scratch decks of the blocks run with ngspice 45 during design.
 
 ## Line step still overshoots (open)
 - Symptom: linestep bench (regulating at 2.0 V, 100 uA; VIN to 3.3 V at 0.33 V/us):
-  VOUT peaks at 2.46 V at tt, 2.64 V at ss_cold, 2.29 V at ff_hot (sign-off run on the
-  schematic; limit 1.98 V).
+  VOUT peaks at 2.44 V at tt, 2.62 V at ss_cold, 2.27 V at ff_hot (`signoff sim`, schematic,
+  50 ns maximum step; limit 1.98 V).
 - Cause: at rest the leaker returns the clamp node BST to VIN, so VIN must rise by about
   |Vt| before the clamp's diode conducts; the booster fires at fb - VREF ~ 40 mV but its
-  output node YB carries the gates of 100 MPB copies and slews too slowly at 0.25 uA.
+  output node YB carries the gates of 100 MPB copies and slews too slowly at 0.25 uA, and
+  it rings (the peak read with ngspice's default time step differed by up to 0.08 V, so the
+  deck now fixes a 50 ns maximum step).
+- Attempts recorded so far (scratch copies, first-cut 10/0.5 um unit unless said):
+  1. Booster with a voltage-mode output (YB driving a PMOS pull-up): 2.06 V at tt with an
+     ideal stand-in bias, then ringing down to 1.39 V (see above).
+  2. Current-mode booster (the present one) with smaller MPB devices: 2.11 V at tt (stand-in
+     bias), 2.44 V with the real blocks and the 18/1 unit.
+  3. Feed-forward slope booster without dead band (docs/attempts/line_step_feedforward.diff:
+     a 2 pF MIM from VIN into a biased NMOS sense diode, copied onto BST and into the Cc side
+     of Rz; the start-up clamp moved to an internal node with a gate-controlled leaker):
+     1.91 / 1.91 / 1.92 V at tt / ss_cold / ff_hot on the first-cut unit, but startup
+     t_171 at ss_cold rose from 154 to 187 us (limit 200 us), and the present 18/1 unit
+     already takes 168 us there; iq +0.25 uA. Not merged: the start-up row would lose its
+     margin. A faster release of the clamp or a larger tail would be needed with it.
 - Fix: not found yet; the row line_step_peak stands in signoff/pending.
