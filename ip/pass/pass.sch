@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 690 0 0 {name=l30 lab=GATE}
 C {lab_pin.sym} -20 660 0 0 {name=l31 lab=BST}
 C {lab_pin.sym} 20 630 0 0 {name=l32 lab=VIN}
 C {lab_pin.sym} 20 660 0 0 {name=l33 lab=VIN}
-T {MCL start-up gate clamp, 50 x MCD: 50 CT dVIN/dt ~ 100 pF x dVIN/dt, twice (Cc + Cgate) ~ 49 pF, so the gate follows a 10 us VIN ramp and VOUT stays down; off at rest (BST returned to VIN by the leaker in the ota)} 40 700 0 0 0.16 0.16 {}
+T {MCL start-up gate clamp, 50 x MCD: 50 CT dVIN/dt ~ 100 pF x dVIN/dt, ~1.7 x (Cc + Cgate) ~ 57 pF with the 18/1 fingers, so the gate follows a 10 us VIN ramp and VOUT stays down; off at rest (BST returned to VIN by the leaker in the ota)} 40 700 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 660 0 0 {name=CT W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l34 lab=BST}
 C {lab_pin.sym} 420 690 0 0 {name=l35 lab=VSS}

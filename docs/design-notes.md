@@ -62,7 +62,7 @@ ss_cold, 6.08 mV at ff_hot (reported row).
 
 - Start-up gate clamp (pass block): MIM CT (2 pF) holds the clamp diode MCD's drain (BST)
   while VIN rises, so CT dVIN/dt flows through MCD and MCL copies it 50 times onto the
-  gate: 100 pF x dVIN/dt, twice Cc + Cgate. From 0 V (bias not yet up) BST starts at 0, so
+  gate: 100 pF x dVIN/dt, about 1.7 times Cc + Cgate (45 + ~12 pF). From 0 V (bias not yet up) BST starts at 0, so
   the clamp holds the gate at VIN during a fast ramp; it draws nothing at rest, where the
   ota's leaker MLK (a ~nA copy of the booster comparator's current) returns BST to VIN.
 - Overshoot booster (ota): comparator pair MC1/MC2 with one bias unit of tail; MPX takes

@@ -21,5 +21,5 @@ unless another run is named; none comes from a layout or the model.
 
 | case | test or run | result | state |
 |---|---|---|---|
-| S1 a moderate VIN ramp (0 to 3.3 V in 200 us) takes the loop out of dropout with the gate parked low; with a clamp of gain N C = Cc + Cgate VOUT would reach ~2.0 V | startramp bench at 200 us (and 100 us, 1 ms), every corner, own row startup_slow_peak <= 1.98 V | 1.893 / 1.830 / 1.904 V (tt / ss_cold / ff_hot). With the booster's output cut (scratch copy, tt): 1.903 V at 200 us, 1.921 V at 1 ms: the clamp here has N C = 100 pF, twice Cc + Cgate, so the case did not reach 1.98 V in this design even without the booster | handled by the clamp's margin and the booster; kept as a row |
+| S1 a moderate VIN ramp (0 to 3.3 V in 200 us) takes the loop out of dropout with the gate parked low; with a clamp of gain N C = Cc + Cgate VOUT would reach ~2.0 V | startramp bench at 200 us (and 100 us, 1 ms), every corner, own row startup_slow_peak <= 1.98 V | 1.893 / 1.830 / 1.904 V (tt / ss_cold / ff_hot). With the booster's output cut (scratch copy, tt): 1.903 V at 200 us, 1.921 V at 1 ms: the clamp here has N C = 100 pF, about 1.7 times Cc + Cgate, so the case did not reach 1.98 V in this design even without the booster | handled by the clamp's margin and the booster; kept as a row |
 | S2 a VIN rise while regulating (2.0 to 3.3 V at 0.33 V/us) finds the clamp's trigger below conduction | linestep bench, every corner, own row line_step_peak <= 1.98 V | 2.44 / 2.62 / 2.27 V (tt / ss_cold / ff_hot; `signoff sim`, 50 ns maximum step): the case holds. A feed-forward variant (docs/attempts/line_step_feedforward.diff, docs/failures.md) reached 1.91 V in a scratch copy of the first-cut design but slowed start-up at ss_cold toward the 200 us limit; not merged | open: in signoff/pending |
