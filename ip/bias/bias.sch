@@ -205,3 +205,15 @@ C {lab_pin.sym} 580 300 0 0 {name=l78 lab=VSS}
 T {R1..R4: 4 identical res_high_po 0.35/50 in series,
 ~200 kohm at tt: 0.25 uA a branch, I = n UT ln 4 / R;
 minimum width for the least area at this value} -10 350 0 0 0.2 0.2 {}
+C {capa.sym} 900 -600 0 0 {name=CW1 value=20f m=1}
+C {lab_pin.sym} 900 -630 0 0 {name=lw1 lab=NBIAS}
+C {lab_pin.sym} 900 -570 0 0 {name=lw2 lab=VSS}
+T {CW1 estimated wire load of NBIAS: the line to the ota's five tail and booster units} 920 -560 0 0 0.16 0.16 {}
+C {capa.sym} 1100 -600 0 0 {name=CW2 value=5f m=1}
+C {lab_pin.sym} 1100 -630 0 0 {name=lw3 lab=PG}
+C {lab_pin.sym} 1100 -570 0 0 {name=lw4 lab=VSS}
+T {CW2 estimated wire load of the mirror gate line PG} 1120 -560 0 0 0.16 0.16 {}
+C {capa.sym} 1300 -600 0 0 {name=CW3 value=5f m=1}
+C {lab_pin.sym} 1300 -630 0 0 {name=lw5 lab=NS}
+C {lab_pin.sym} 1300 -570 0 0 {name=lw6 lab=VSS}
+T {CW3 estimated wire load of the resistor's top node NS} 1320 -560 0 0 0.16 0.16 {}
