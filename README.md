@@ -49,8 +49,9 @@ run that shows each: docs/review.md.
 
 ## Results
 
-All figures below are from one sign-off run, `signoff run signoff/bunker_rail.toml`, on the
-schematic (no layout is extracted yet, and no figure comes from the model). The
+All figures below are from one sign-off run, `signoff run signoff/bunker_rail.toml` on
+commit 77ad8ad, on the schematic (no layout is extracted yet, and no figure comes from the
+model). The
 trimmed and untrimmed rows are over 20 mismatch samples at each corner. Corners: tt (3.3 V,
 27 C), ss_cold (2.0 V, -40 C, res and cap high), ff_hot (5.5 V, 125 C, res and cap low);
 rows that fix VIN say so.
@@ -59,7 +60,7 @@ rows that fix VIN say so.
 |---|---|---|---|---|---|
 | vout_tt (V, code 16, 100 uA) | 1.791 to 1.809 | 1.8000 | - | - | met |
 | regulates (worst error %, 0/100 uA/1 mA) | <= 2 | 0.12 | 0.08 | 0.36 | met |
-| vout_trimmed (worst signed %, 20 samples) | -1 to +1 | -0.20 to +0.24 | -0.21 to +0.23 | -0.24 to +0.22 | met |
+| vout_trimmed (worst signed %, 20 samples) | -1 to +1 | -0.20 to +0.23 | -0.21 to +0.23 | -0.24 to +0.22 | met |
 | vout_untrimmed (%, 20 samples, reported) | - | -0.64 to +0.40 | -0.65 to +0.40 | -0.63 to +0.41 | reported |
 | iq (uA, no load, 3.3 V) | <= 9 (stretch 5) | 3.72 | - | - | met |
 | phase_margin (deg, 0 / 1 mA) | >= 45 | 79.6 / 106.5 | 85.0 / 105.0 | 72.8 / 107.6 | met (schematic) |
@@ -74,13 +75,11 @@ rows that fix VIN say so.
 | trim_step (%) | <= 0.5 | 0.483 | 0.484 | 0.480 | met |
 | sys_offset (mV, 100 uA) | -1 to +1 | -0.010 | -0.176 | +0.345 | met |
 | offset_drift (mV, 0 A minus 1 mA, reported) | - | 2.28 | 1.70 | 6.08 | reported |
-| bias_startup (us, 10 us / 1 ms ramps) | <= 20 | -4.2 / -533 | -1.0 / -249 | -6.1 / -15.4 | met |
+| bias_startup (us, 10 us / 1 ms ramps) | <= 20 | -4.2 / -533 | -0.9 / -249 | -6.1 / -15.6 | met |
 | startup_slow_peak (V, 100 us / 200 us / 1 ms ramps to 3.3 V) | <= 1.98 | 1.800 / 1.893 / 1.895 | 1.800 / 1.830 / 1.880 | 1.801 / 1.904 / 1.913 | met (own row) |
 | line_step_peak (V, VIN 2.0 -> 3.3 V at 0.33 V/us) | <= 1.98 | 2.44 | 2.62 | 2.27 | missed, pending |
 | model_undershoot | <= 20% | - | - | - | not built, pending |
 
-line_step_peak is from `signoff sim ... linestep` at each corner after its deck got a 50 ns
-maximum time step (schematic); the sign-off run above read it with ngspice's default step.
 The rows that miss, and every part not built yet, are listed with their reasons in
 `signoff/pending`.
 
