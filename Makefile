@@ -1,6 +1,6 @@
 # bunker-rail: netlists, tests, one bench at one corner, the whole sign-off.
 #   make netlists                     xschem leaf cells -> build/netlist/*.spice
-#   make test                         pytest (measurement and trim procedure tests)
+#   make test                         pytest: tests/ (measurements), trim/tests/ (trim, tester)
 #   make bench BENCH=whole CORNER=tt  one bench at one corner (signoff sim)
 #   make startup-ramps                recorded start-up runs at 100 us, 200 us, 1 ms ramps (tt)
 #   make signoff                      the whole sign-off of every configuration
@@ -29,7 +29,7 @@ build/netlist/%.spice: ip/$$*/$$*.sch scripts/netlist.sh
 	scripts/netlist.sh $*
 
 test:
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests trim/tests
 
 bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,6 +1,6 @@
 codes bench: VOUT of the whole macro at each of the 32 trim codes, 100 uA load
 * Rows trim_span_up, trim_span_down, trim_step (codes.span_up_pct, span_down_pct,
-* step_max_pct). Hand-written. The figures are computed by scripts/codes_post.py (the
+* step_max_pct). Hand-written. The figures are computed by benches/codes_post.py (the
 * bench's post) from codes_vout.txt, which this deck writes in its run folder.
 *
 * One transient: VIN ramps to {vdd} at code 0 (all TRIM low) and the macro starts up as it

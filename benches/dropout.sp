@@ -1,6 +1,6 @@
 * dropout: VIN 2.0 V (fixed by the specification) and 1 mA, settled. VIN ramps from 0 to
 * 2.0 V in 10 us (the 1 mA load collapses below ~0.2 V), VOUT read over 700..800 us and
-* required flat within 1 mV there. scripts/post.py dropout prints vout_v.
+* required flat within 1 mV there. benches/post.py dropout prints vout_v.
 .include ip/core.spice
 .include ip/bunker_rail.spice
 vin vsup 0 pwl 0 0 10u 2.0

@@ -1,5 +1,5 @@
 * iq: input current at no load, read from a settled transient (not .op).
-* VIN ramps from 0 to {vdd} in 10 us; no load; 2.5 ms. scripts/post.py iq reads IIN only
+* VIN ramps from 0 to {vdd} in 10 us; no load; 2.5 ms. benches/post.py iq reads IIN only
 * over the last 200 us, and fails unless VOUT there is within 0.1% of its final value and
 * IIN is flat (after an overshoot only the 2 uA divider pulls VOUT down, and IIN reads low).
 .include ip/core.spice

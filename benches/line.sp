@@ -3,7 +3,7 @@
 * 5.5 V, at every corner. VIN ramps from 0 to 2.0 V in 10 us through 1 ohm and regulates at
 * {iload} (0 or 1 mA; the load collapses below ~0.2 V, since VIN starts at 0) until 600 us;
 * then 2.0 -> 5.5 V in 10 us (600 to 610 us), held 200 us, 5.5 -> 2.0 V in 10 us (810 to
-* 820 us), held 300 us to 1120 us. scripts/post.py line prints vmax_v and vmin_v (highest
+* 820 us), held 300 us to 1120 us. benches/post.py line prints vmax_v and vmin_v (highest
 * and lowest VOUT from 600 us to the end) and vbefore_v; it fails the run unless VOUT is
 * flat within 2 mV over 550..600 us and within 5 mV over the last 50 us. The pass gate is
 * written for the record. Maximum time step 50 ns, as in the linestep deck.

@@ -1,7 +1,7 @@
 * linestep: regulating at VIN 2.0 V and 100 uA, VIN then rises to 3.3 V at 0.33 V/us (the
 * slope of the startup row). The start-up clamp is disarmed by then (the drive's leaker holds
 * its node at VIN), so the loop and the drive's slope path hold VOUT; VOUT must stay within
-* 1.62 to 1.98 V. scripts/post.py linestep prints vpeak_v and vmin_v (from the start of the
+* 1.62 to 1.98 V. benches/post.py linestep prints vpeak_v and vmin_v (from the start of the
 * rise). The maximum time step is 50 ns: with ngspice's default, fast swings of the gate are
 * undersampled and the peak reads differently (a scratch run of the first-cut design read
 * 2.43 V at a 14 us step against 2.35 V at 50 ns, tt).

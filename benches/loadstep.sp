@@ -2,7 +2,7 @@
 * in 10 us through 1 ohm; the load, 10 uA from t = 0, collapses below ~0.2 V (VIN starts at
 * 0, so a real load draws nothing there). VOUT settles at 10 uA until 600 us; the load then
 * rises from 10 uA to 1 mA in 1 us (600 to 601 us) and holds until 1000 us, 400 us after
-* the step. scripts/post.py loadstep prints vmin_v and vmax_v (lowest and highest VOUT from
+* the step. benches/post.py loadstep prints vmin_v and vmax_v (lowest and highest VOUT from
 * 600 us to the end) and vbefore_v; it fails the run unless VOUT is flat within 2 mV over
 * 550..600 us and within 5 mV over the last 50 us. The pass gate is written for the record.
 * Maximum time step 50 ns: the gate's fast swings are undersampled with ngspice's default.

@@ -4,7 +4,7 @@
 * blocks of bunker_rail one by one (as ip/bunker_rail.spice does), with the injection source
 * between the tap tree's FB and the core's FB. VIN = {vdd}; the operating point is guided by
 * .nodeset to the running state of the bias (the beta multiplier also has a zero-current
-* state), and scripts/post.py loop fails unless VOUT at that point lies within 5% of 1.80 V.
+* state), and benches/post.py loop fails unless VOUT at that point lies within 5% of 1.80 V.
 * Prints pm_deg, ugf_hz, gm_db (gain margin, where the phase reaches -180 deg), and vout_op_v.
 * The sweep starts at 1 mHz: cold corners with high loop gain (~90 dB at ss, 5.5 V, -40 C,
 * 1 mA) put the dominant pole near 0.5 Hz, and the measurement wants the flat part of the

@@ -1,7 +1,7 @@
 * offset: the error amplifier's systematic input offset in the closed loop, no mismatch:
 * V(fb) - V(VREF at the OTA gate) on plateaus of 0, 100 uA and 1 mA (as in the whole bench).
 * VREF draws no DC current, so the VREF pin after its 10 kohm is the OTA's gate voltage.
-* scripts/post.py offset prints sys_mv (at 100 uA) and drift_mv (0 A minus 1 mA), and the
+* benches/post.py offset prints sys_mv (at 100 uA) and drift_mv (0 A minus 1 mA), and the
 * three values.
 .include ip/core.spice
 .include ip/bunker_rail.spice

@@ -1,5 +1,5 @@
 * psrr: ac 1 in series with VIN (the VIN source carries it), 1 mA load, VIN = {vdd}.
-* Operating point guided by .nodeset to the running bias; scripts/post.py psrr fails unless
+* Operating point guided by .nodeset to the running bias; benches/post.py psrr fails unless
 * VOUT at that point lies within 5% of 1.80 V, then prints psrr_100_db and psrr_1k_db as
 * -20 log10 abs(vout/vin_ac).
 .include ip/core.spice

@@ -1,6 +1,6 @@
 * ramp: load from 10 uA to 1 mA over 1 ms. VIN ramps from 0 to {vdd} in 10 us (so the load
 * collapses below ~0.2 V), settles at 10 uA until 600 us; the load ramps from 600 us to
-* 1600 us and holds to 1850 us. scripts/post.py ramp prints undershoot_mv (VOUT at 600 us
+* 1600 us and holds to 1850 us. benches/post.py ramp prints undershoot_mv (VOUT at 600 us
 * minus the lowest VOUT after it) and recovery_pct (largest abs(VOUT - VOUT(600 us)) from 50
 * to 200 us after the ramp ends, as % of VOUT(600 us)).
 .include ip/core.spice

@@ -3,7 +3,7 @@
 * so a real load draws nothing there). VOUT settles at 1 mA until 600 us; the load then falls
 * from 1 mA to 0 in 1 us (600 to 601 us) and stays at 0 until 1000 us, 400 us after the
 * release, so the sag while the gate slews back (~50 us later in the first circuit) is in
-* the record. scripts/post.py release prints vmax_v and vmin_v (highest and lowest VOUT from
+* the record. benches/post.py release prints vmax_v and vmin_v (highest and lowest VOUT from
 * 600 us to the end) and vbefore_v; it fails the run unless VOUT is flat within 2 mV over
 * 550..600 us (regulating before the release) and within 5 mV over the last 50 us (the
 * event is over, so the extremes are in the record). The pass gate is written for the record.

@@ -10,7 +10,7 @@
 * fall: d = highest VOUT after the edge - v0); the overshoot is how far VOUT then swings
 * past its final settled value v1 the other way, after that extreme (a load rise: highest
 * VOUT after the lowest point minus v1), as % of d. v0 and v1 are the means over the 20 us
-* before the edge and the last 20 us of its hold. scripts/post.py smallstep prints
+* before the edge and the last 20 us of its hold. benches/post.py smallstep prints
 * overshoot_pct (the largest of the four edges) and each edge's overshoot and d; it fails
 * the run if VOUT is not settled before or after any edge (spread over the 50 us before the
 * edge or the last 50 us of its hold above 5% of d, or 0.2 mV), or if an edge moves VOUT by

@@ -1,7 +1,7 @@
 * startramp: VIN from 0 to 3.3 V in {tramp} (slower ramps than the startup row: 100 us,
 * 200 us, 1 ms), 100 uA load collapsing below ~0.2 V. Between the bias coming up and VIN
 * passing 1.8 V the loop is in dropout and the gate sits low; the overshoot when it leaves
-* dropout must stay below 1.98 V. scripts/post.py startramp prints vpeak_v and t_171_us.
+* dropout must stay below 1.98 V. benches/post.py startramp prints vpeak_v and t_171_us.
 .include ip/core.spice
 .include ip/bunker_rail.spice
 vin vsup 0 pwl 0 0 {tramp} 3.3

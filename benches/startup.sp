@@ -1,6 +1,6 @@
 * startup: VIN from 0 to 3.3 V in 10 us (fixed by the specification), 100 uA load.
 * The load collapses below ~0.2 V: a real load draws nothing at 0 V, and an ideal sink would
-* pull VOUT negative through the tap tree's junctions. scripts/post.py startup prints
+* pull VOUT negative through the tap tree's junctions. benches/post.py startup prints
 * t_171_us (from the start of the ramp until VOUT first passes 1.71 V) and vpeak_v; it fails
 * the run if VOUT ever exceeds 1.98 V or starts below -10 mV.
 .include ip/core.spice

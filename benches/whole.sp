@@ -3,7 +3,7 @@
 * TRIM = 10000 (code 16) from vlogic sources through 1 kohm with 10 ns edges.
 * The load is a bench current sink that collapses below ~0.2 V (VIN starts at 0, so a real
 * load draws nothing there). Plateaus: 0 A to 0.6 ms, 100 uA to 1.2 ms, 1 mA to 1.8 ms.
-* scripts/post.py whole reads whole.dat and prints vout_0_v vout_100u_v vout_1m_v err_max_pct;
+* benches/post.py whole reads whole.dat and prints vout_0_v vout_100u_v vout_1m_v err_max_pct;
 * it fails the run if VOUT ever exceeds 1.98 V (the tap tree's supply).
 .include ip/core.spice
 .include ip/bunker_rail.spice

@@ -1,4 +1,4 @@
-"""Tests of the codes bench's figures (scripts/codes_post.py) on synthetic VOUT tables."""
+"""Tests of the codes bench's figures (benches/codes_post.py) on synthetic VOUT tables."""
 
 import math
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import codes_post  # noqa: E402
 from codes_post import CodesError  # noqa: E402
 

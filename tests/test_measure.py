@@ -1,4 +1,4 @@
-"""Known-answer tests of scripts/measure.py and the bench figures of scripts/post.py."""
+"""Known-answer tests of benches/measure.py and the bench figures of benches/post.py."""
 import math
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure as m  # noqa: E402
 import post  # noqa: E402
 

@@ -6,10 +6,11 @@ at most one step toward the target, and then holds the code while VOUT is evalua
 other supplies and temperatures.
 
 The readings come from a function `read(code, points)` that returns one VOUT per point, so
-that the same procedure runs on a simulator (scripts/trim_bench.py), on a tester, or on a
-synthetic divider (tests/test_trim.py). Every reading is checked before it is used: a
-missing, garbled, non-finite or out-of-window reading raises TrimError, and so does a code
-outside 0..31 or a verify that still misses after the step. Nothing is ever dropped.
+that the same procedure runs on a simulator (benches/trim_bench.py), on a tester (one die at
+a time, trim/tester.py: `python3 -m trim code` and `python3 -m trim verify`), or on a
+synthetic divider (trim/tests/test_procedure.py). Every reading is checked before it is
+used: a missing, garbled, non-finite or out-of-window reading raises TrimError, and so does
+a code outside 0..31 or a verify that still misses after the step. Nothing is ever dropped.
 
 Divider law (ip/divider, design-review DR2): T0 is the top tap, code c selects T_c, and
 T_c sits at k(c) = 1 - R_TOP - SEG * c of VOUT (R_TOP = 1/3 - 16 SEG = 0.2853, SEG = 0.003),
@@ -22,7 +23,7 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass
-from typing import Callable, Dict, List, Sequence, Tuple
+from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
 # ---------------------------------------------------------------- design constants
 
@@ -85,7 +86,8 @@ Reader = Callable[[int, Sequence[Point]], Sequence[float]]
 # ---------------------------------------------------------------- divider law
 
 
-def _check_code(code: int) -> int:
+def check_code(code: int) -> int:
+    """Return code if it is an integer in 0..31, else raise TrimError."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise TrimError(f"trim code {code!r} is not an integer")
     if not CODE_MIN <= code <= CODE_MAX:
@@ -95,7 +97,7 @@ def _check_code(code: int) -> int:
 
 def tap_ratio(code: int) -> float:
     """Designed share k(c) of VOUT at tap T_c."""
-    _check_code(code)
+    check_code(code)
     return 1.0 - R_TOP - SEG * code
 
 
@@ -147,7 +149,7 @@ def check_reading(value: object, point: Point, what: str) -> float:
 
 def read_checked(read: Reader, code: int, points: Sequence[Point], what: str) -> List[float]:
     """Call the reader once and check that it returned one valid reading per point."""
-    _check_code(code)
+    check_code(code)
     try:
         values = read(code, list(points))
     except TrimError:
@@ -170,6 +172,35 @@ def read_checked(read: Reader, code: int, points: Sequence[Point], what: str) ->
 
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_reading(text: str, point: Point, what: str) -> float:
+    """A reading typed as text (a tester's log): one plain decimal number, finite, inside the
+    physical window at point. Empty text, units, a comma as decimal mark, nan or inf raise."""
+    raw = text.strip()
+    if not raw:
+        raise TrimError(f"{what}: reading missing")
+    if not re.fullmatch(_NUMBER, raw, re.ASCII):
+        try:
+            value = float(raw)
+        except ValueError:
+            raise TrimError(f"{what}: reading {raw!r} is not a number") from None
+        raise TrimError(f"{what}: reading {raw!r} is not finite" if not math.isfinite(value)
+                        else f"{what}: reading {raw!r} is not a plain decimal number")
+    return check_reading(float(raw), point, what)
+
+
+def parse_code(text: str, what: str) -> int:
+    """A trim code typed as text: a whole decimal number, sign allowed, inside 0..31."""
+    raw = text.strip()
+    if not raw:
+        raise TrimError(f"{what}: code missing")
+    if not re.fullmatch(r"[-+]?[0-9]+", raw):
+        raise TrimError(f"{what}: code {raw!r} is not a whole number")
+    try:
+        return check_code(int(raw))
+    except TrimError as exc:
+        raise TrimError(f"{what}: {exc}") from None
 
 
 def parse_figures(returncode: int, text: str, names: Sequence[str]) -> Dict[str, float]:
@@ -249,20 +280,33 @@ def error_pct(vout: float, target: float = TARGET_V) -> float:
     return (vout - target) / target * 100.0
 
 
+def next_code(code: int, vout: float, target: float = TARGET_V) -> Optional[int]:
+    """The verify's decision: None when VOUT at code is within the tolerance, else the code
+    one step toward the target (code up = lower tap = VOUT up). A step that leaves 0..31
+    raises TrimError.
+    """
+    check_code(code)
+    if abs(vout - target) <= verify_tolerance(code, target):
+        return None
+    step = 1 if vout < target else -1
+    new = code + step
+    if not CODE_MIN <= new <= CODE_MAX:
+        raise TrimError(
+            f"verify at code {code} read {vout:.6f} V; the step to code {new} "
+            f"leaves {CODE_MIN}..{CODE_MAX}"
+        )
+    return new
+
+
 def trim(read: Reader, target: float = TARGET_V) -> TrimResult:
     """Production trim at TRIM_POINT: read at code 16, compute, set, verify, one step at most."""
     (v16,) = read_checked(read, CODE_NOM, [TRIM_POINT], "code-16 reading")
     code = code_from_reading(v16, CODE_NOM, target)
     (v,) = read_checked(read, code, [TRIM_POINT], "verify")
     verify = [(code, v)]
-    if abs(v - target) > verify_tolerance(code, target):
-        step = 1 if v < target else -1   # code up = lower tap = VOUT up
-        code = code + step
-        if not CODE_MIN <= code <= CODE_MAX:
-            raise TrimError(
-                f"verify at code {code - step} read {v:.6f} V; the step to code {code} "
-                f"leaves {CODE_MIN}..{CODE_MAX}"
-            )
+    step_code = next_code(code, v, target)
+    if step_code is not None:
+        code = step_code
         (v,) = read_checked(read, code, [TRIM_POINT], "verify after the step")
         verify.append((code, v))
         if abs(v - target) > verify_tolerance(code, target):

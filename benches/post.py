@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the bunker-rail benches from the waveforms their decks write.
 
-Usage (signoff runs it after each deck, in the project root): python3 scripts/post.py BENCH
+Usage (signoff runs it after each deck, in the project root): python3 benches/post.py BENCH
 It reads BENCH.dat (and, for some benches, more files) in $SIGNOFF_DIR and prints
 `name = number` lines. Any failed measurement exits non-zero and prints no figure.
 """

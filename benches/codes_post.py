@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Trim-code figures of the codes bench, from the VOUT table that benches/codes.sp writes.
 
-    python3 scripts/codes_post.py [TABLE]
+    python3 benches/codes_post.py [TABLE]
 
 TABLE defaults to $SIGNOFF_DIR/codes_vout.txt: a header line "code vout_v fb_v vref_v",
 then one row per code 0..31 in order (ngspice wrdata; volts). Prints

@@ -1,4 +1,4 @@
-"""Tests of the production trim procedure (scripts/trim.py) on synthetic dies; no simulator."""
+"""Tests of the production trim procedure (trim/procedure.py) on synthetic dies; no simulator."""
 
 import math
 import sys
@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-import trim  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from trim import procedure as trim  # noqa: E402
 import trim_bench  # noqa: E402
-from trim import Point, TrimError  # noqa: E402
+from trim.procedure import Point, TrimError  # noqa: E402
 
 TARGET = trim.TARGET_V
 P_TRIM = trim.TRIM_POINT
@@ -167,6 +169,47 @@ def test_code_range_of_the_law_itself():
         trim.tap_ratio(32)
     with pytest.raises(TrimError):
         trim.tap_ratio(-1)
+
+
+@pytest.mark.parametrize("vout, step", [(1.806, 18), (1.794, 20), (1.804, None), (1.796, None)])
+def test_next_code_steps_toward_the_target(vout, step):
+    # at code 19 the accepted error is 1.80 x (0.0015 / 0.657667 + 0.0005) = 5.005 mV
+    assert trim.next_code(19, vout) == step
+
+
+@pytest.mark.parametrize("code, vout", [(31, 1.79), (0, 1.81)])
+def test_next_code_out_of_range_raises(code, vout):
+    with pytest.raises(TrimError, match="leaves 0..31"):
+        trim.next_code(code, vout)
+
+
+@pytest.mark.parametrize("text, value", [("1.8", 1.8), (" 1.7750 ", 1.775), ("18e-1", 1.8),
+                                         ("-0.05", -0.05), ("+3.34", 3.34)])
+def test_parse_reading(text, value):
+    assert trim.parse_reading(text, P_TRIM, "x") == value
+
+
+@pytest.mark.parametrize("text, why", [("", "missing"), ("1.8x", "not a number"),
+                                       ("1,8", "not a number"), ("nan", "not finite"),
+                                       ("-inf", "not finite"), ("1e999", "not finite"),
+                                       ("1_8", "not a plain"), ("3.36", "physical window"),
+                                       ("\u0661.\u0668", "not a")])
+def test_parse_reading_rejects(text, why):
+    with pytest.raises(TrimError, match=why):
+        trim.parse_reading(text, P_TRIM, "x")
+
+
+@pytest.mark.parametrize("text, code", [("0", 0), ("31", 31), (" 19 ", 19), ("+7", 7)])
+def test_parse_code(text, code):
+    assert trim.parse_code(text, "x") == code
+
+
+@pytest.mark.parametrize("text, why", [("", "missing"), ("32", "leaves 0..31"),
+                                       ("-1", "leaves 0..31"), ("19.0", "whole number"),
+                                       ("1e1", "whole number"), ("\u0661\u0662", "whole number")])
+def test_parse_code_rejects(text, why):
+    with pytest.raises(TrimError, match=why):
+        trim.parse_code(text, "x")
 
 
 # ---------------------------------------------------------------- bad readings

@@ -137,7 +137,8 @@ layout first, and simulates the extracted core):
 
     make bench BENCH=whole CORNER=tt
 
-Run the tests (the measurements and the production trim procedure, pytest):
+Run the tests (pytest: the measurements in tests/, the production trim procedure and its
+tester's command line in trim/tests/):
 
     make test
 
@@ -161,11 +162,33 @@ failures.
 - `ip/`: the blocks (xschem leaf cells, SPICE above them)
 - `layout/`: the core's Magic Tcl script (`core.tcl`, built by `make layout`) and the script
   that draws its picture (`picture.py`, `make layout-png`)
-- `benches/`: plain ngspice decks, one a bench; `benches/pins_code16.sp` holds the VREF and
-  TRIM pins they share
-- `scripts/`: netlisting, schematic generators, measurements (`measure.py`, `post.py`,
-  `codes_post.py`), the production trim procedure (`trim.py`) and its bench (`trim_bench.py`)
+- `model/`: the Verilog-A model and its fitting code
+- `benches/`: plain ngspice decks, one a bench (`benches/pins_code16.sp` holds the VREF and
+  TRIM pins they share); beside them the post-processing that turns their waveforms into
+  figures (`measure.py`, `post.py`, `codes_post.py`) and the trim bench, which runs the
+  production trim procedure on ngspice (`trim_bench.py`)
+- `trim/`: the production trim procedure (`procedure.py`), the tester's command line for it
+  (`tester.py`, run as `python3 -m trim`) and their tests (`trim/tests/`)
+- `scripts/`: build helpers only: netlisting (`netlist.sh`) and the two schematic generators
+  (`gen_divider.py`, `gen_taptree.py`)
 - `signoff/`: the sign-off configurations (bunker_rail.toml, core.toml), the unchanged copy
   of the locked limits, pending
-- `tests/`: pytest tests; `tests/faults/` planted faults (patches)
+- `tests/`: pytest tests of the measurements; `tests/cases/` the inputs the tests read;
+  `tests/faults/` planted faults (patches)
 - `docs/`: design notes, layout notes and picture, failures, review table, crossings
+
+### Trim on a tester
+
+Per die, with no simulator, from the repository root (`python3 -m trim --help` gives the
+CSV forms, `--csv FILE` and `--out FILE`, and the exit statuses). `code` takes the reading of
+VOUT at code 16 (100 uA, VIN 3.3 V, 27 C) and prints the code to set:
+
+    $ python3 -m trim code 1.7750
+    19
+
+`verify` takes the code that was set and the verify reading, and prints pass or fail; a first
+verify that fails gives the code one step toward 1.80 V, to be verified again with `--stepped`
+(after the step, a fail means the die fails trim):
+
+    $ python3 -m trim verify 19 1.8060
+    fail: code 19, VOUT 1.806000 V, error +0.333% of 1.80 V (limit +/-0.278%); next: set code 18 and verify again with --stepped

@@ -9,12 +9,12 @@ bias, divider and tap tree as schematics (they are not drawn); signoff labels su
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| DR1 start-up overshoot: the gate cannot follow a 10 us VIN ramp | startup bench, every corner (rows startup_time, startup_peak); startramp bench at 100 us, 200 us and 1 ms ramps, every corner (own row startup_slow_peak, <= 1.98 V); `make startup-ramps` (tt); the startup and whole decks fail the run above 1.98 V (scripts/post.py, tests/test_measure.py::test_whole_figures) | 10 us: peak 1.800 V at every corner, t_171 61 / 82 / 42 us (tt / ss_cold / ff_hot). Slower ramps: worst peak 1.903 V (ff_hot) | handled: start-up gate clamp in the pass block, disarmed by the drive's leaker once the bias runs; the drive's slope path carries later ramps |
-| DR2 divider taps one segment off; spans reversed | codes bench, every corner (rows trim_span_up, trim_span_down, trim_step); tests/test_trim.py; scripts/gen_divider.py's check of the string | span +7.24 / -6.72 %, step 0.483 % at tt; VOUT at code 16 = 1.8000 V (whole bench, tt) | handled |
-| DR3 an ideal sink at VIN = 0 drives VOUT negative | startup deck: load collapses below ~0.2 V; scripts/post.py fails the run if VOUT starts below -10 mV and prints vout_t0_mv | vout_t0_mv = -0.14 mV at tt | handled |
+| DR1 start-up overshoot: the gate cannot follow a 10 us VIN ramp | startup bench, every corner (rows startup_time, startup_peak); startramp bench at 100 us, 200 us and 1 ms ramps, every corner (own row startup_slow_peak, <= 1.98 V); `make startup-ramps` (tt); the startup and whole decks fail the run above 1.98 V (benches/post.py, tests/test_measure.py::test_whole_figures) | 10 us: peak 1.800 V at every corner, t_171 61 / 82 / 42 us (tt / ss_cold / ff_hot). Slower ramps: worst peak 1.903 V (ff_hot) | handled: start-up gate clamp in the pass block, disarmed by the drive's leaker once the bias runs; the drive's slope path carries later ramps |
+| DR2 divider taps one segment off; spans reversed | codes bench, every corner (rows trim_span_up, trim_span_down, trim_step); trim/tests/test_procedure.py; scripts/gen_divider.py's check of the string | span +7.24 / -6.72 %, step 0.483 % at tt; VOUT at code 16 = 1.8000 V (whole bench, tt) | handled |
+| DR3 an ideal sink at VIN = 0 drives VOUT negative | startup deck: load collapses below ~0.2 V; benches/post.py fails the run if VOUT starts below -10 mV and prints vout_t0_mv | vout_t0_mv = -0.14 mV at tt | handled |
 | DR4 bias headroom at ss_cold on the 1 ms ramp | bias bench at ss_cold, tramp = 1 ms (row bias_startup) | delay_us = -248.7 us | handled |
 | DR5 the bias bench judged against its own final value lets a dead bias pass | bias bench fails unless the final tail current is within 0.5x to 2x of 4 n UT ln 4 / R and the start-up devices draw < 10 nA; planted fault tests/faults/bias_startup_cut.patch | fault caught by spec:bias_startup (faults check of the run) | handled |
-| DR6 the trim procedure and command benches had no failure path | tests/test_trim.py; scripts/trim_bench.py exits 1 and prints no figure unless every reading returned | pytest passes (`make test`) | handled |
+| DR6 the trim procedure and command benches had no failure path | trim/tests/test_procedure.py; benches/trim_bench.py exits 1 and prints no figure unless every reading returned | pytest passes (`make test`) | handled |
 | DR7 the low end of Cc and Rz cannot hold 45 deg at ff_hot with no load | loop bench, every corner, 0 and 1 mA (row phase_margin) | worst 64.6 deg (ff_hot, 0 A); Cc as extracted 47.3 pF (docs/layout.md) | handled |
 | DR8 the balance condition across the kit's model bins; offset sigma understated | M3, M4 (two fingers each) and the pass device are one 18/1 unit, ratio by finger count; offset bench at every corner (row sys_offset); hand calculation in docs/design-notes.md | sys_mv +0.003 / -0.165 / +0.654 mV (tt / ss_cold / ff_hot); untrimmed spread over 20 samples -0.62 to +0.55 % | handled |
 | DR9 quiescent current read before VOUT settles reads low | iq bench reads IIN over the last 200 us and fails unless VOUT is within 0.1 % and IIN flat | iq 4.81 uA at tt | handled |
