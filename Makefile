@@ -7,14 +7,16 @@
 #   make layout                       the drawn core (Magic, layout/core.tcl) -> build/layout/,
 #                                     and its schematic build/netlist/core.spice
 #   make layout-png                   docs/core_layout.png from build/layout/core.gds
+#   make model                        the Verilog-A model (model/bunker_rail.va, openvaf)
+#                                     -> build/model/bunker_rail.osdi
 CELLS  := bias ota pass drive divider taptree
 NETS   := $(CELLS:%=build/netlist/%.spice)
 BENCH  ?= whole
 CORNER ?= tt
 CONFIG := signoff/bunker_rail.toml
 
-.PHONY: all netlists test bench signoff startup-ramps clean
-all: netlists
+.PHONY: all netlists test bench signoff startup-ramps clean model
+all: netlists model
 
 netlists: $(NETS) build/netlist/core.spice
 
@@ -31,10 +33,10 @@ build/netlist/%.spice: ip/$$*/$$*.sch scripts/netlist.sh
 test:
 	python3 -m pytest -q tests trim/tests
 
-bench: netlists layout
+bench: netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
@@ -65,3 +67,9 @@ build/netlist/core.spice: build/netlist/ota.spice build/netlist/pass.spice build
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds docs/core_layout.png
+
+# The model: compiled from source, loaded by [spice] osdi and by the model bench's own runs.
+model: build/model/bunker_rail.osdi
+build/model/bunker_rail.osdi: model/bunker_rail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
