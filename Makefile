@@ -9,6 +9,7 @@
 #   make layout-png                   docs/core_layout.png from build/layout/core.gds
 #   make model                        the Verilog-A model (model/bunker_rail.va, openvaf)
 #                                     -> build/model/bunker_rail.osdi
+#   make records                      long model records beside transistor points -> build/records/
 CELLS  := bias ota pass drive divider taptree
 NETS   := $(CELLS:%=build/netlist/%.spice)
 BENCH  ?= whole
@@ -73,3 +74,9 @@ model: build/model/bunker_rail.osdi
 build/model/bunker_rail.osdi: model/bunker_rail.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Long records of the model beside transistor points (model/records.py, docs/records.md); too
+# long for CI. build/records/ is emptied first; it fails if any run, point or figure failed.
+.PHONY: records
+records: model netlists layout
+	python3 model/records.py build/records

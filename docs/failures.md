@@ -167,3 +167,21 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
 - Cause: the metal4 run of BST ended on the right-hand metal4 strip of the CT cell, which is
   that cell's bottom-plate (metal3) contact, tied to VSS, not its top plate.
 - Fix: BST is routed over CT onto the top plate (layout/core.tcl).
+
+## Model: a false operating point above VIN
+- Symptom: the first compiled model (tests/test_model_va.py, closed loop at 100 uA, code 16)
+  found its operating point at VOUT = 11.15 V with VIN at 3.3 V.
+- Cause: the pass law's channel-length factor was (1 + lambda VSD); with VSD negative it
+  turned negative and flipped the sign of the reverse current, so a large reverse VSD made a
+  forward current again.
+- Fix: (1 + lambda |VSD|) in model/bunker_rail.va and model/fit.py alike (the device is
+  symmetric); the test now finds 1.80 V and the code steps.
+
+## Model bench: DC sweeps fell back to gmin stepping
+- Symptom: the model bench's pass and first-stage sweeps took 5 min at tt (every point of the
+  sweep started gmin stepping).
+- Cause: `set ngbehavior=hsa` (the .spiceinit that signoff gives its decks) on these DC sweeps
+  of the extracted core; without it the same sweep converges point to point.
+- Fix: the bench's DC sweeps run without that line (the currents of the pass gate sweep
+  agreed within 0.1% both ways, tt, 401 points); its AC and ramp runs keep signoff's
+  .spiceinit. The bench takes ~45 s a corner.
