@@ -10,6 +10,7 @@
 #   make model                        the Verilog-A model (model/bunker_rail.va, openvaf)
 #                                     -> build/model/bunker_rail.osdi
 #   make records                      long model records beside transistor points -> build/records/
+#   make plots                        the datasheet's plots: signoff sim runs -> build/plots/, docs/plots/*.png
 CELLS  := bias ota pass drive divider taptree
 NETS   := $(CELLS:%=build/netlist/%.spice)
 BENCH  ?= whole
@@ -80,3 +81,18 @@ build/model/bunker_rail.osdi: model/bunker_rail.va
 .PHONY: records
 records: model netlists layout
 	python3 model/records.py build/records
+
+# The datasheet's plots (docs/plots.py -> docs/plots/*.png) from fresh signoff sim runs in
+# build/plots/, one folder for each call. signoff sim exits 1 when a row is missed (the pending
+# rows), so its status is not the verdict here: docs/plots.py draws a run only if its post
+# printed its figures, and fails on any run, file or figure that is missing or wrong. The
+# model's records are drawn too where build/records/ holds them (make records).
+PLOTS_RUNS = build/plots/tran build/plots/loop build/plots/noise build/plots/model
+.PHONY: plots
+plots: netlists layout model
+	python3 -m pip install -q --no-cache-dir matplotlib==3.9.2
+	signoff sim $(CONFIG) ramp loadstep release startup linestep psrr codes --corner tt,ss_cold,ff_hot --out build/plots/tran || echo "plots: signoff sim exited non-zero (a missed row or a failed run; docs/plots.py checks each run)"
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at iload=0,1e-3 --out build/plots/loop || echo "plots: signoff sim exited non-zero (see above)"
+	signoff sim $(CONFIG) noise --corner tt --at iload=1e-4,1e-3 --out build/plots/noise || echo "plots: signoff sim exited non-zero (see above)"
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model || echo "plots: signoff sim exited non-zero (see above)"
+	python3 docs/plots.py $(PLOTS_RUNS)

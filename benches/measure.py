@@ -173,6 +173,29 @@ def event_extremes(t, v, t_event, t_pre=50e-6, tol_pre=2e-3, t_post=50e-6, tol_p
     return v0, lo, hi, v1
 
 
+def settle_time(t, y, t0, final, tol):
+    """Time from t0 until y stays within final +- tol to the end of the record.
+
+    0 if y is within the band from t0 on; fails if y is outside it at the end of the record
+    (it never settled) or if the record does not reach past t0.
+    """
+    t = np.asarray(t)
+    y = np.asarray(y)
+    if tol <= 0:
+        raise MeasureError("settle band %g is not positive" % tol)
+    m = t >= t0
+    if m.sum() < 2:
+        raise MeasureError("no samples after %g s" % t0)
+    tw, yw = t[m], y[m]
+    out = np.abs(yw - final) > tol
+    if out[-1]:
+        raise MeasureError("still outside %g +- %g at the end of the record" % (final, tol))
+    if not out.any():
+        return 0.0
+    k = int(np.nonzero(out)[0][-1])
+    return float(tw[k + 1] - t0)
+
+
 def step_overshoot_pct(t, v, t_edge, t_end, dips, t_avg=20e-6, t_settle=50e-6,
                        settle_frac=0.05, settle_floor=0.2e-3, min_excursion=0.5e-3):
     """Overshoot of VOUT's settling after one load edge, % of the edge's own excursion.

@@ -115,6 +115,16 @@ def line(tab):
     return _event(tab, 600e-6, 1120e-6)
 
 
+def brownout(tab):
+    # VIN {vdd} -> 1.2 V from 600 us, back from 850 us, recorded to 1300 us; t_back_us: from
+    # the start of VIN's return until VOUT stays within 1% of its final value
+    figs = _event(tab, 600e-6, 1300e-6)
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    vend = dict(figs)["vend_v"]
+    t_back = m.settle_time(t, v, 850e-6, vend, 0.01 * vend)
+    return figs + [("t_back_us", 1e6 * t_back)]
+
+
 # smallstep edges: (time, end of its hold, VOUT dips first, figure name)
 SMALLSTEP_EDGES = [
     (600e-6, 800e-6, True, "10u_110u"),
@@ -187,8 +197,134 @@ def psrr(tab):
             ("vout_op_v", vop)]
 
 
+# ------------------------------------------------------------------ noise (benches/noise.sp)
+
+import math  # noqa: E402
+import numpy as np  # noqa: E402
+
+NOISE_BAND = (10.0, 100e3)       # integrated output noise, Hz
+NOISE_SWEEP = (10.0, 1e6)        # the deck's .noise sweep, Hz
+NOISE_READ = (1e3, 10e3)         # densities read for the datasheet, Hz
+
+
+def _noise_checked(f, d):
+    """Frequencies rising strictly above 0 and densities above 0, all finite, as arrays."""
+    f = np.asarray(f, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if f.ndim != 1 or f.shape != d.shape or len(f) < 2:
+        raise m.MeasureError("noise: need two or more frequency/density pairs of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(d))):
+        raise m.MeasureError("noise: non-finite frequency or density")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise m.MeasureError("noise: frequency does not rise strictly from above 0 Hz")
+    bad = np.nonzero(d <= 0)[0]
+    if len(bad):
+        raise m.MeasureError("noise: density %g at %g Hz is not positive" % (d[bad[0]], f[bad[0]]))
+    return f, d
+
+
+def _in_sweep(f, f0):
+    """f0 inside the sweep, a rounding's width past either end taken as the end."""
+    if f0 < f[0] * (1 - 1e-9) or f0 > f[-1] * (1 + 1e-9):
+        raise m.MeasureError("noise: %g Hz outside the sweep %g..%g Hz" % (f0, f[0], f[-1]))
+    return min(max(f0, f[0]), f[-1])
+
+
+def noise_density_at(f, d, f0):
+    """Density at f0 (same unit as d), interpolated as a power law between the points around it."""
+    f, d = _noise_checked(f, d)
+    f0 = _in_sweep(f, f0)
+    return float(np.exp(np.interp(np.log(f0), np.log(f), np.log(d))))
+
+
+def noise_rms(f, d, f1, f2):
+    """RMS noise over f1..f2 from the density d (per sqrt(Hz)) given at the frequencies f.
+
+    Between neighbouring points fa < fb the power density S = d^2 is a power law
+    Sa (f/fa)^a (a straight line on log axes, as ngspice integrates its own noise), so a flat
+    or a 1/f stretch is integrated exactly: Sa fa ((fb/fa)^(a+1) - 1)/(a + 1), or
+    Sa fa ln(fb/fa) where a = -1. f1 < f2, both inside the sweep.
+    """
+    f, d = _noise_checked(f, d)
+    if not f1 < f2:
+        raise m.MeasureError("noise: band %g..%g Hz is empty" % (f1, f2))
+    f1, f2 = _in_sweep(f, f1), _in_sweep(f, f2)
+    fg = np.concatenate(([f1], f[(f > f1) & (f < f2)], [f2]))
+    sg = np.exp(np.interp(np.log(fg), np.log(f), np.log(d))) ** 2
+    total = 0.0
+    for fa, fb, sa, sb in zip(fg[:-1], fg[1:], sg[:-1], sg[1:]):
+        r = fb / fa
+        a = math.log(sb / sa) / math.log(r)
+        if abs(a + 1.0) < 1e-9:
+            total += sa * fa * math.log(r)
+        else:
+            total += sa * fa * (r ** (a + 1.0) - 1.0) / (a + 1.0)
+    return math.sqrt(total)
+
+
+def _noise_sources(name):
+    """Each source's output noise (V rms over the sweep) from ngspice's `print all` of noise2.
+
+    Every line is `name = number`; every onoise_total entry must be finite and not negative
+    (the kit's negative thermal noise of a fully-on switch shows as nan here, while the sum
+    may still read positive), the divider must be among the sources, and the total is returned.
+    """
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise m.MeasureError("SIGNOFF_DIR is not set")
+    path = os.path.join(d, name)
+    if not os.path.isfile(path):
+        raise m.MeasureError("no data file %s" % path)
+    total, divider, count = None, 0.0, 0
+    with open(path) as fh:
+        for i, ln in enumerate(fh, start=1):
+            if not ln.strip():
+                continue
+            key, sep, val = ln.partition("=")
+            key = key.strip().lower()
+            try:
+                x = float(val)
+            except ValueError:
+                x = None
+            if not sep or x is None:
+                raise m.MeasureError("%s line %d: not `name = number`: %r" % (path, i, ln.strip()))
+            if not key.startswith("onoise_total"):
+                continue
+            if not math.isfinite(x) or x < 0:
+                raise m.MeasureError("%s: %s = %s: nan or negative noise" % (path, key, val.strip()))
+            if key == "onoise_total":
+                total = x
+            else:
+                count += 1
+                if ".xdiv." in key:
+                    divider = max(divider, x)
+    if total is None or count == 0:
+        raise m.MeasureError("%s: no onoise_total and sources (not a noise run)" % path)
+    if divider <= 0:
+        raise m.MeasureError("%s: the divider's resistors make no noise" % path)
+    return total
+
+
+def noise(tab):
+    vop = _op_vout("noise_op.dat")
+    f, d = m.column(tab, "frequency"), m.column(tab, "onoise_spectrum")
+    _noise_checked(f, d)
+    if f[0] > NOISE_SWEEP[0] * (1 + 1e-9) or f[-1] < NOISE_SWEEP[1] * (1 - 1e-9):
+        raise m.MeasureError("noise: sweep %g..%g Hz does not cover %g..%g Hz" %
+                             (f[0], f[-1], NOISE_SWEEP[0], NOISE_SWEEP[1]))
+    # ngspice's own total over the whole sweep must agree with this integration
+    total = _noise_sources("noise_dev.txt")
+    mine = noise_rms(f, d, f[0], f[-1])
+    if abs(mine - total) > 0.02 * total:
+        raise m.MeasureError("noise: %.4g V rms integrated here, ngspice %.4g V rms" % (mine, total))
+    return [("noise_uvrms", 1e6 * noise_rms(f, d, *NOISE_BAND)),
+            ("noise_1k_nv", 1e9 * noise_density_at(f, d, NOISE_READ[0])),
+            ("noise_10k_nv", 1e9 * noise_density_at(f, d, NOISE_READ[1])),
+            ("vout_op_v", vop)]
+
 BENCHES = {
     "whole": (whole, "whole.dat", ["time", "v(vout)"]),
+    "brownout": (brownout, "brownout.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "iq": (iq, "iq.dat", ["time", "v(vout)", "iin"]),
     "startup": (startup, "startup.dat", ["time", "v(vout)"]),
     "startramp": (startramp, "startramp.dat", ["time", "v(vout)"]),
@@ -202,6 +338,7 @@ BENCHES = {
     "offset": (offset, "offset.dat", ["time", "dv"]),
     "loop": (loop, "loop.dat", ["frequency", "lg"]),
     "psrr": (psrr, "psrr.dat", ["frequency", "h"]),
+    "noise": (noise, "noise.dat", ["frequency", "onoise_spectrum"]),
 }
 
 

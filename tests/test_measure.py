@@ -424,3 +424,29 @@ def test_largest_both_orders():
         m.largest([])
     with pytest.raises(m.MeasureError):
         m.largest([1.0, float("nan")])
+
+
+# ------------------------------------------------------------------ settle_time (brownout)
+
+def test_settle_time_known_answer_both_directions():
+    t = np.linspace(0, 1e-3, 1001)
+    over = 1.8 + 0.1 * np.exp(-(t - 0.5e-3) / 20e-6) * (t >= 0.5e-3)     # overshoot, decays
+    under = 1.8 - 0.1 * np.exp(-(t - 0.5e-3) / 20e-6) * (t >= 0.5e-3)    # sag, decays
+    # 0.1 exp(-x / 20 us) = 0.018 at x = 20 us ln(0.1 / 0.018) = 34.3 us
+    for y in (over, under):
+        ts = m.settle_time(t, y, 0.5e-3, 1.8, 0.018)
+        assert ts == pytest.approx(34.3e-6, abs=1.1e-6)
+    # a band twice as wide settles sooner, by 20 us ln 2
+    assert m.settle_time(t, over, 0.5e-3, 1.8, 0.036) == pytest.approx(20.4e-6, abs=1.1e-6)
+    assert m.settle_time(t, np.full_like(t, 1.8), 0.5e-3, 1.8, 0.018) == 0.0
+
+
+def test_settle_time_refuses():
+    t = np.linspace(0, 1e-3, 1001)
+    y = np.full_like(t, 1.8)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y + 0.05 * (t > 0.9e-3), 0.5e-3, 1.8, 0.018)   # never settles
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 2e-3, 1.8, 0.018)                          # no record after t0
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 0.5e-3, 1.8, 0.0)
