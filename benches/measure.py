@@ -8,6 +8,7 @@ a failed measurement, never a zero.
 """
 import math
 import os
+import re
 
 import numpy as np
 
@@ -331,3 +332,42 @@ def gain_margin_db(f, lg):
             mag = np.interp(xc, np.log10(f), 20 * np.log10(np.abs(lg)))
             return float(-mag)
     return float("inf")
+
+
+# ------------------------------------------------------------------ printed figures, environment
+
+def read_figure(text, name):
+    """The value of `name = number`, printed exactly once in text (a bench's log).
+
+    A missing, repeated, garbled or non-finite figure fails.
+    """
+    hits = re.findall(r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(name), text, re.M)
+    if len(hits) != 1:
+        raise MeasureError("figure %s: found %d times, not once" % (name, len(hits)))
+    try:
+        v = float(hits[0])
+    except ValueError:
+        raise MeasureError("figure %s = %r is not a number" % (name, hits[0])) from None
+    if not math.isfinite(v):
+        raise MeasureError("figure %s is not finite" % name)
+    return v
+
+
+def env_str(name):
+    """An environment variable that must be set and not empty (a command bench's input)."""
+    v = os.environ.get(name)
+    if not v:
+        raise MeasureError("%s is not set" % name)
+    return v
+
+
+def env_float(name):
+    """An environment variable that must hold one finite number."""
+    raw = env_str(name)
+    try:
+        v = float(raw)
+    except ValueError:
+        raise MeasureError("%s=%r is not a number" % (name, raw)) from None
+    if not math.isfinite(v):
+        raise MeasureError("%s=%r is not finite" % (name, raw))
+    return v

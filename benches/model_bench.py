@@ -30,7 +30,6 @@ and fit succeeded; otherwise it prints the reason on stderr and exits 1.
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import subprocess
@@ -230,16 +229,10 @@ def bench_divider(r: Runner, vlogic: float):
 
 
 def _one(text: str, name: str) -> float:
-    vals = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(vals) != 1:
-        raise BenchError(f"expected one value of {name}, found {len(vals)}")
     try:
-        v = float(vals[0])
-    except ValueError:
-        raise BenchError(f"{name} = {vals[0]!r} is not a number") from None
-    if not math.isfinite(v):
-        raise BenchError(f"{name} is not finite")
-    return v
+        return measure.read_figure(text, name)
+    except measure.MeasureError as exc:
+        raise BenchError(str(exc)) from None
 
 
 def load_caps() -> list:
@@ -391,31 +384,13 @@ def extract(r: Runner, vin: float, temp: float, vlogic: float) -> dict:
     return params, info
 
 
-def _env(name: str) -> str:
-    v = os.environ.get(name)
-    if not v:
-        raise BenchError(f"{name} is not set")
-    return v
-
-
-def _env_float(name: str) -> float:
-    raw = _env(name)
-    try:
-        v = float(raw)
-    except ValueError:
-        raise BenchError(f"{name}={raw!r} is not a number") from None
-    if not math.isfinite(v):
-        raise BenchError(f"{name}={raw!r} is not finite")
-    return v
-
-
 def main() -> int:
     try:
-        header = str(Path(_env("SIGNOFF_HEADER")).resolve())
-        netlist = str(Path(_env("SIGNOFF_NETLIST")).resolve())
-        workdir = Path(_env("SIGNOFF_DIR")).resolve()
-        corner = _env("SIGNOFF_CORNER")
-        vin, temp, vlogic = (_env_float(n) for n in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC"))
+        header = str(Path(measure.env_str("SIGNOFF_HEADER")).resolve())
+        netlist = str(Path(measure.env_str("SIGNOFF_NETLIST")).resolve())
+        workdir = Path(measure.env_str("SIGNOFF_DIR")).resolve()
+        corner = measure.env_str("SIGNOFF_CORNER")
+        vin, temp, vlogic = (measure.env_float(n) for n in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC"))
         for p in (header, netlist, OSDI, RAMP_DECK, MACRO, PINS):
             if not Path(p).is_file():
                 raise BenchError(f"{p} does not exist (the model is built by `make model`)")

@@ -19,8 +19,6 @@ returned a value; otherwise it prints the reason on stderr and exits 1.
 
 from __future__ import annotations
 
-import math
-import os
 import subprocess
 import sys
 import time
@@ -30,6 +28,9 @@ from typing import List, Sequence, Tuple
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import procedure as trim  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 
 # VIN ramps from 0 to the point's VIN in T_RAMP. In the waveforms of sample 1 at tt,
 # ss_cold and ff_hot, VOUT was within 0.25 mV of its final value by 230 us at the latest
@@ -139,30 +140,12 @@ class NgspiceReader:
             raise trim.TrimError(f"{run_dir.name}: {exc}") from exc
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise trim.TrimError(f"{name} is not set")
-    return value
-
-
-def _env_float(name: str) -> float:
-    raw = _env(name)
-    try:
-        value = float(raw)
-    except ValueError:
-        raise trim.TrimError(f"{name}={raw!r} is not a number") from None
-    if not math.isfinite(value):
-        raise trim.TrimError(f"{name}={raw!r} is not finite")
-    return value
-
-
 def main() -> int:
     try:
-        header = _env("SIGNOFF_HEADER")
-        netlist = _env("SIGNOFF_NETLIST")
-        workdir = Path(_env("SIGNOFF_DIR")).resolve()
-        corner = trim.Point(_env_float("SIGNOFF_VDD"), _env_float("SIGNOFF_TEMP"))
+        header = measure.env_str("SIGNOFF_HEADER")
+        netlist = measure.env_str("SIGNOFF_NETLIST")
+        workdir = Path(measure.env_str("SIGNOFF_DIR")).resolve()
+        corner = trim.Point(measure.env_float("SIGNOFF_VDD"), measure.env_float("SIGNOFF_TEMP"))
         for f in (header, netlist, ROOT / "ip" / "core.spice", ROOT / "ip" / "bunker_rail.spice"):
             if not Path(f).is_file():
                 raise trim.TrimError(f"{f} does not exist")
@@ -171,7 +154,7 @@ def main() -> int:
         err = out.err_pct
         untrimmed = out.untrimmed_pct
         code = out.code
-    except trim.TrimError as exc:
+    except (trim.TrimError, measure.MeasureError) as exc:
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
     for (c, v) in out.trim.verify:

@@ -229,16 +229,10 @@ def read_figures(text, names):
     """
     out = {}
     for n in names:
-        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(hits) != 1:
-            raise RecordError(f"figure {n}: found {len(hits)} times, not once")
         try:
-            v = float(hits[0])
-        except ValueError:
-            raise RecordError(f"figure {n} = {hits[0]!r} is not a number") from None
-        if not math.isfinite(v):
-            raise RecordError(f"figure {n} is not finite")
-        out[n] = v
+            out[n] = measure.read_figure(text, n)
+        except measure.MeasureError as exc:
+            raise RecordError(str(exc)) from None
     return out
 
 

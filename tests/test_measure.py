@@ -450,3 +450,26 @@ def test_settle_time_refuses():
         m.settle_time(t, y, 2e-3, 1.8, 0.018)                          # no record after t0
     with pytest.raises(m.MeasureError):
         m.settle_time(t, y, 0.5e-3, 1.8, 0.0)
+
+
+# ------------------------------------------------------------------ read_figure, env
+
+def test_read_figure_known_and_refused():
+    assert m.read_figure("x = 1\nundershoot_mv = 9.8977\n", "undershoot_mv") == pytest.approx(9.8977)
+    assert m.read_figure("a = -2.5e-3\n", "a") == pytest.approx(-2.5e-3)
+    for text in ("", "a = 1\na = 2\n", "a = abc\n", "a = nan\n", "b = 1\n"):
+        with pytest.raises(m.MeasureError):
+            m.read_figure(text, "a")
+
+
+def test_env(monkeypatch):
+    monkeypatch.setenv("BR_TEST_X", "3.3")
+    assert m.env_float("BR_TEST_X") == pytest.approx(3.3)
+    assert m.env_str("BR_TEST_X") == "3.3"
+    for raw in ("", "x", "nan", "inf"):
+        monkeypatch.setenv("BR_TEST_X", raw)
+        with pytest.raises(m.MeasureError):
+            m.env_float("BR_TEST_X")
+    monkeypatch.delenv("BR_TEST_X")
+    with pytest.raises(m.MeasureError):
+        m.env_str("BR_TEST_X")

@@ -140,8 +140,19 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   step minimum 1.47 V with ringing (above); (2) a 5 pF MIM from VOUT straight to the gate (a
   Miller path without Rz; its zero at gm/Cf lies above 1 MHz): load step minimum 1.47 ->
   1.56 V, release peak unchanged (2.09 V), start-up +12 us, not kept; (3) the same with Rz
-  reduced to 30 kohm: 1.57 V and 2.09 V, phase margin -4 deg. The rows stay in
-  signoff/pending with their best figures.
+  reduced to 30 kohm: 1.57 V and 2.09 V, phase margin -4 deg; (4) a class-AB VOUT slope
+  sensor driving the gate directly (one 5 pF MIM from VOUT to a VSS-referenced diode and
+  common-gate pair, idle ~7 nA as in the drive, PMOS push and NMOS pull mirrors of gain N
+  into the gate; no idle replica): schematic core at tt in a scratch copy (`signoff sim` on
+  a configuration listing ota, pass and drive as schematics), base without it 1.489 V
+  (loadstep) and 2.059 / 1.608 V (release peak / dip). N = 1: 1.529 V, 2.049 / 1.634 V;
+  N = 4: 1.562 V, 2.046 / 1.669 V, sys_offset +1.24 mV, smallstep ring 21.7%, start-up
+  61.9 us; N = 10: 1.596 V, 2.043 / 1.716 V, sys_offset +3.51 mV (the push and pull idles
+  do not cancel), ring 22.2%. It lifts the step's dip by ~0.1 V and clears the release dip,
+  but the release peak stays: the gate, pushed up, couples back into VOUT through Rz and Cc
+  (a third of its swing), as the line drive's Miller return had to undo. Not kept: it needs
+  an idle replica into D1, a Miller return at VOUT and a layout of the core; the direction
+  is recorded for that work. The rows stay in signoff/pending with their best figures.
 
 ## Loop bench sweep started above the dominant pole (R1)
 - Symptom: no phase margin printed at ss, 5.5 V, -40 C, 1 mA (phase at 1 Hz -62 deg).
