@@ -70,12 +70,14 @@ units, top right), the transient gate drive (outlined), the ota's pair, tail and
 ## Results
 
 All figures below are from one sign-off run, `signoff run signoff/bunker_rail.toml` at commit
-9fdbacf (the `.ci/run` of commit b9e0410 on a clean clone gave the same figures to the last
-digit, and the three rows at 125 C that it added), with the core as its extracted layout (Magic, capacitance only) and the bias,
+9fdbacf, with the core as its extracted layout (Magic, capacitance only) and the bias,
 divider and tap tree as schematics; signoff marks every figure of such a mixed run
-"schematic", though the core in each deck is the extracted one. The two model rows are from
-the model bench at commit 397aeca (`signoff sim signoff/bunker_rail.toml model --corner
-tt,ss_cold,ff_hot`, docs/model.md); no other figure comes from the model. The trimmed and untrimmed rows are over 20 mismatch samples at each corner. Corners:
+"schematic", though the core in each deck is the extracted one. The `.ci/run` of commits
+b9e0410, a05aa9b and e71dc49 on clean clones gave the same figures to the last digit (their
+spec/values.csv files compared), and the rows at 125 C that b9e0410 added. The two model rows
+are from the model bench (`signoff sim signoff/bunker_rail.toml model --corner
+tt,ss_cold,ff_hot` at 397aeca, docs/model.md; the same figures in the `.ci/run` of e71dc49);
+no other figure comes from the model. The trimmed and untrimmed rows are over 20 mismatch samples at each corner. Corners:
 tt (3.3 V, 27 C), ss_cold (2.0 V, -40 C, res and cap high), ff_hot (5.5 V, 125 C, res and cap
 low); rows that fix VIN say so.
 
@@ -137,8 +139,8 @@ release and step, which need the gate to move ~0.3 V within ~0.3 us.
 
 ## Set-up on a fresh machine
 
-The kit (sky130A under $PDK_ROOT), ngspice 45, xschem, Magic, Netgen, KLayout and `signoff`
-must be installed (`.ci/run` installs Magic, Netgen and KLayout from Debian's packages where
+The kit (sky130A under $PDK_ROOT), ngspice 45, xschem, OpenVAF, Magic, Netgen, KLayout and
+`signoff` must be installed (`.ci/run` installs Magic, Netgen and KLayout from Debian's packages where
 they are missing).
 
 Run the whole-macro bench at typical and print VOUT (it builds the netlists and the core's
@@ -146,16 +148,20 @@ layout first, and simulates the extracted core):
 
     make bench BENCH=whole CORNER=tt
 
-Run the tests (pytest: the measurements in tests/, the production trim procedure and its
-tester's command line in trim/tests/):
+Run the tests (pytest: the measurements, the model's fits and the compiled model in tests/,
+the production trim procedure and its tester's command line in trim/tests/):
 
     make test
 
-`.ci/run` installs the Python packages, builds the netlists from the schematics and the core's
-layout from layout/core.tcl, runs `make test`, then `signoff run` on each configuration in
+Outside CI: `make records` runs the model's long records (docs/records.md, about 2.5 min) and
+`make plots` redraws the datasheet's plots (about 6 min; it installs matplotlib 3.9.2).
+`.ci/run` installs the Python packages, builds the netlists from the schematics, the core's
+layout from layout/core.tcl and the model from model/bunker_rail.va, runs `make test`, then `signoff run` on each configuration in
 signoff/ (signoff/core.toml: the drawn core's DRC, LVS, extraction and row;
-signoff/bunker_rail.toml: every row on the extracted core), and prints `signoff/pending`.
-On this machine (8 cores, nothing else running) it took 462 s at commit b9e0410.
+signoff/bunker_rail.toml: every row on the extracted core, the model bench and both circuit
+faults), and prints `signoff/pending`.
+On this machine (8 cores) it took 661 s at commit e71dc49 (the model bench and the second
+circuit fault added about 200 s to the 462 s of b9e0410).
 
 ## Sign-off
 
