@@ -115,6 +115,19 @@ class Runner:
         return str(d)
 
 
+def check_core_nodes(netlist_text: str, nodes=("gate", "rzm")):
+    """The block benches force the core's inner nodes by name (vg xcore.gate ...): a source on
+    a name the core does not have would hang on a node of its own and force nothing, so each
+    name must be a node of the core's subcircuit in the netlist."""
+    m = re.search(r"^\.subckt\s+core\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("the netlist has no .subckt core")
+    body = m.group(1)
+    for n in nodes:
+        if not re.search(rf"(?<![\w.]){re.escape(n)}(?![\w.])", body, re.I):
+            raise BenchError(f"the core has no node {n}: the block benches cannot force it")
+
+
 def _read(folder: str, fname: str, names, min_rows=3):
     try:
         return measure.read_table(os.path.join(folder, fname), names, min_rows=min_rows)
@@ -394,6 +407,7 @@ def main() -> int:
         for p in (header, netlist, OSDI, RAMP_DECK, MACRO, PINS):
             if not Path(p).is_file():
                 raise BenchError(f"{p} does not exist (the model is built by `make model`)")
+        check_core_nodes(Path(netlist).read_text())
         r = Runner(header, netlist, workdir)
         params, info = extract(r, vin, temp, vlogic)
         pfile = workdir / "params.json"

@@ -256,3 +256,15 @@ def test_undershoot_of_a_known_ramp(tmp_path):
     (tmp_path / "ramp.dat").write_text("time v(VOUT)\n0 1.8\n1e-6 garbage\n")
     with pytest.raises(Exception):
         model_bench.undershoot(str(tmp_path))
+
+
+def test_core_nodes_checked():
+    good = ".subckt core VIN VSS NBIAS VREF FB VOUT\nX0 VIN gate VOUT VIN p w=1\nX7 rzm VOUT c\n.ends core\n"
+    model_bench.check_core_nodes(good)
+    lost = good.replace("gate", "net_9_855").replace("rzm", "net_3")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_core_nodes(lost)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_core_nodes("X0 a gate b c p\n")          # no core subcircuit
+    with pytest.raises(model_bench.BenchError):                  # a longer name is not the node
+        model_bench.check_core_nodes(good.replace(" gate ", " gate2 ").replace("rzm", "rzm_x"))
