@@ -4,7 +4,8 @@
 // Continuous-time only (no cross, timer, transition, idtmod or absdelay).
 // Every parameter is fitted by benches/model_bench.py from block benches of the
 // transistors at one corner (extracted core, bias, divider and tap tree); the defaults
-// below are the typical corner's figures and only keep the module self-contained.
+// below are the typical corner's fit (model bench at commit 397aeca, 4 digits) and only keep
+// the module self-contained.
 //
 // Equations, node by node (currents leave the first node of each branch):
 //   trim code   c   = sum_i 2^i * s(V(TRIMi) - vtrim),  s(x) = (1 + tanh(x / vtw)) / 2
@@ -33,35 +34,35 @@ module bunker_rail(VIN, VOUT, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
   electrical gate, rzm, sns;
 
   // first stage
-  parameter real gm1   = 18.0e-6  from (0:inf);   // S, differential transconductance
-  parameter real ilim  = 1.9e-6   from (0:inf);   // A, output current limit (tail)
-  parameter real ro1   = 7.0e6    from (0:inf);   // ohm, output resistance at the gate
-  parameter real vsg1  = 0.9      from (0:inf);   // V, D1 below VIN (balance point)
+  parameter real gm1    = 1.843e-5 from (0:inf);  // S, differential transconductance
+  parameter real ilim   = 1.911e-6 from (0:inf);  // A, output current limit (tail)
+  parameter real ro1    = 7.082e6 from (0:inf);   // ohm, output resistance at the gate
+  parameter real vsg1   = 0.9728 from (0:inf);    // V, D1 below VIN (balance point)
   // pass device (204 fingers 18/1 um as one law)
-  parameter real is    = 1.0e-4   from (0:inf);   // A, specific current
-  parameter real vt0   = 0.9;                     // V, threshold (source-referred)
-  parameter real np    = 1.4      from (0.5:inf); // slope factor
-  parameter real sigma = 0.0;                     // DIBL: threshold drop per volt of VSD
-  parameter real lambda = 0.0     from [0:inf);   // 1/V, channel-length modulation
+  parameter real is     = 0.001049 from (0:inf);  // A, specific current
+  parameter real vt0    = 1.071;                  // V, threshold (source-referred)
+  parameter real np     = 1.744 from (0.5:inf);   // slope factor
+  parameter real sigma  = -0.002768;              // DIBL: threshold drop per volt of VSD
+  parameter real lambda = 0.2301 from [0:inf);    // 1/V, channel-length modulation
   // compensation and capacitances
-  parameter real rz    = 45.0e3   from (0:inf);   // ohm
-  parameter real cc    = 47.0e-12 from (0:inf);   // F
-  parameter real cgs   = 4.5e-12  from [0:inf);   // F, gate to VIN
-  parameter real cgd   = 1.8e-12  from [0:inf);   // F, gate to VOUT
-  parameter real cl    = 100.0e-12 from (0:inf);  // F, load
+  parameter real rz     = 4.872e4 from (0:inf);   // ohm
+  parameter real cc     = 4.74e-11 from (0:inf);  // F
+  parameter real cgs    = 4.807e-12 from [0:inf); // F, gate to VIN
+  parameter real cgd    = 2.15e-12 from [0:inf);  // F, gate to VOUT
+  parameter real cl     = 1.006e-10 from (0:inf); // F, load
   // divider and tap tree
-  parameter real k16   = 0.66667  from (0:1);     // tap share at code 16
-  parameter real seg   = 0.003;                   // share per code step
-  parameter real rdiv  = 900.0e3  from (0:inf);   // ohm, string resistance
-  parameter real vtrim = 0.9;                     // V, TRIM switching level
-  parameter real vtw   = 0.02     from (0:inf);   // V, width of the TRIM switching
+  parameter real k16    = 0.6667 from (0:1);      // tap share at code 16
+  parameter real seg    = 0.003;                  // share per code step
+  parameter real rdiv   = 8.972e5 from (0:inf);   // ohm, string resistance
+  parameter real vtrim  = 0.9;                    // V, TRIM switching level
+  parameter real vtw    = 0.02 from (0:inf);      // V, width of the TRIM switching
   // gate drive (VIN slope sensor): current per unit dVIN/dt into each node
-  parameter real kg    = 5.0e-12;                 // F, into the gate
-  parameter real kr    = 50.0e-12;                // F, into rzm (Cc's side of Rz)
-  parameter real ko    = 0.0;                     // F, into VOUT
-  parameter real taud  = 30.0e-6  from (0:inf);   // s, sensor pole
+  parameter real kg     = 4.096e-12;              // F, into the gate
+  parameter real kr     = 5.575e-11;              // F, into rzm (Cc's side of Rz)
+  parameter real ko     = -5.667e-11;             // F, into VOUT
+  parameter real taud   = 2.004e-5 from (0:inf);  // s, sensor pole
   // quiescent
-  parameter real iq    = 3.0e-6   from [0:inf);   // A
+  parameter real iq     = 2.801e-6 from [0:inf);  // A
 
   real code, k, vd, iota, vsg, vsd, vp, ut, ff, fr, ipass;
 

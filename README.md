@@ -126,8 +126,8 @@ LVS. That run ended SIGNOFF PASS.
 
 Planted faults of signoff/bunker_rail.toml: the bias start-up injector cut (caught by the row
 bias_startup) and Cc sized as one MIM unit in schematic and layout alike (caught through the
-model's phase margin, 22.7 to 23.6 deg at the three corners): `signoff run
-signoff/bunker_rail.toml --only faults` at commit c57dfa1, 2 of 2 caught.
+model's phase margin, 19.5 to 27.5 deg at the three corners against at least 45): in the
+`.ci/run` of commit e71dc49, 2 of 2 caught.
 
 The rows that miss, and every part not built yet, are listed with their reasons in
 `signoff/pending`: fast-event rows of the project's own whose best figures and recorded

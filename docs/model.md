@@ -95,8 +95,8 @@ them, are in docs/records.md.
 tests/faults/cc_one_unit.patch sizes Cc as one 50 x 50 um MIM unit in the schematic and in
 layout/core.tcl alike (LVS matches: `signoff run signoff/core.toml --only lvs` on a patched
 copy passed). The model bench fits Cc from the gate node's admittance, and the model's phase
-margin at 0 A falls below the own row model_phase_margin (at least 45 deg). In
-`signoff run signoff/bunker_rail.toml --only faults` at commit c57dfa1 (whose model loop ran
-at 27 C) the fault gave 22.7 to 23.6 deg at the three corners and was caught, as was the bias
-fault; at tt the undershoot error stayed at 5.7%, so the agreement row alone would not have
-caught it.
+margin at 0 A falls below the own row model_phase_margin (at least 45 deg). In the `.ci/run`
+of commit e71dc49 on a clean clone the fault gave 22.8 / 27.5 / 19.5 deg at tt / ss_cold /
+ff_hot and was caught (as was the bias fault), while the undershoot error stayed at 5.7 /
+2.7 / 5.6%, so the agreement row alone would not have caught it. (A first run, at c57dfa1,
+whose model loop ran at 27 C at every corner, gave 22.7 to 23.6 deg.)
