@@ -25,15 +25,6 @@ VIN = 3.3
 UT = 8.617333262e-5 * 300.15
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    out = tmp_path_factory.mktemp("va") / "bunker_rail.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "bunker_rail.va"), "-o", str(out)],
-                          capture_output=True, text=True)
-    assert proc.returncode == 0 and out.is_file(), proc.stdout + proc.stderr
-    return out
-
-
 def run(osdi, tmp_path, body, code=16, params=P):
     bits = [(code >> b) & 1 for b in range(5)]
     deck = ["* model test", fit.model_card(params), f"vin VIN 0 {VIN}"]

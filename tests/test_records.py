@@ -5,7 +5,6 @@ missing input failing. The last two run ngspice (one with the model compiled by 
 fail without them.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -290,15 +289,6 @@ def test_run_deck_fails_on_a_broken_deck(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 nonsense\n.control\nop\nprint v(a)\nquit\n.endc\n.end\n"
     with pytest.raises(RecordError):
         rc.run_deck(tmp_path / "run", deck, ["never.dat"])
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    out = tmp_path_factory.mktemp("va") / "bunker_rail.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "bunker_rail.va"), "-o", str(out)],
-                          capture_output=True, text=True)
-    assert proc.returncode == 0 and out.is_file(), proc.stdout + proc.stderr
-    return out
 
 
 def test_model_codes_and_load_known_answer(osdi, tmp_path, monkeypatch):
