@@ -11,7 +11,7 @@
 #                                     -> build/model/bunker_rail.osdi
 #   make records                      long model records beside transistor points -> build/records/
 #   make plots                        the datasheet's plots: signoff sim runs -> build/plots/, docs/plots/*.png
-CELLS  := bias ota pass drive divider taptree
+CELLS  := lshift bias ota pass drive divider taptree bor
 NETS   := $(CELLS:%=build/netlist/%.spice)
 BENCH  ?= whole
 CORNER ?= tt

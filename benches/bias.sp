@@ -1,22 +1,7 @@
-bias start-up bench: VIN ramp of {tramp} to {vdd}, NBIAS loaded by the OTA tail (4 units)
-* Row bias_startup (bias.delay_us). Hand-written.
-* delay_us = t(tail current first reaches 90% of its final value) - t(VIN passes 90% of vdd).
-* The run prints no delay_us (so the row fails) unless
-*  (a) the final tail current lies within 0.5x to 2x of 4 n UT ln K / R at the corner, with
-*      n = 1.45, K = 4 and R read from a bench copy of the bias resistor (see below), and
-*  (b) the start-up branch (injectors MS1, MS3 and charger MS2) draws < 10 nA at the end, and
-*  (c) the tail current is settled (within 1% over the last 20 us).
-* n = 1.45: M2A..M2D have their body at VSS, so V(NS) = (s / m) UT ln K, where s is the
-* weak-inversion slope factor of the unit nfet_g5v0d10v5 (W=10 L=2) and m its body-effect
-* factor. DC sweeps of a lone unit device (VD = 2 V, body at VSS, 0.25 uA), run at each
-* corner, gave the source voltage that divides its current by 4 as 1.458 / 1.466 / 1.444
-* x UT ln 4 at tt / ss_cold / ff_hot (slope factor s ~2.1 there); n = 1.45 is that device
-* figure, taken outside the bias.
-* R: a bench copy of the same resistor (4 x res_high_po 0.35/50 in series, body at VSS),
-* fed 0.25 uA from an ideal source; it shares corner, temperature and model with the bias
-* but not its operating point, so the expected current does not depend on the bias working.
-* The tail copies are 4 units (W=10 L=2) of the NBIAS diode, so the expected tail current
-* is 4 x the branch current.
+bias start-up bench
+* delay_us is printed only if the final current lies within 0.5x to 2x of n UT ln K / R
+* (n = 1.45 from DC sweeps of a lone unit device at each corner; R from the bench copy
+* below), the start-up branch draws < 10 nA at the end, and the current is settled.
 
 .param vdd=3.3
 .param tramp=10u
@@ -24,20 +9,29 @@ bias start-up bench: VIN ramp of {tramp} to {vdd}, NBIAS loaded by the OTA tail 
 .csparam vdd={vdd}
 
 .include ../build/netlist/bias.spice
+.include ip/core.spice
 
-* VIN ramps from 0 (all nodes start at 0 V)
+* supply
 Vin vin 0 pwl(0 0 {tramp} {vdd})
 
-Xdut vin 0 nbias bias
+* dut, active mode
+Xdut vin 0 nbias vin bias
 
-* Next stage: the OTA tail, 4 separate nfet_g5v0d10v5 W=10 L=2 units, drains at VIN through
-* a 0 V sense source; i(vsns) is the bias current. With the drains at VIN the copies'
-* impact ionisation adds ~20% at 5.5 V (the OTA's tail node sits near 0.4 V instead).
-Vsns vin dtail 0
+* next stage: the core and the flag on NBIAS, their loop held open by bench sources
+Vref vref_src 0 1.2
+Rref vref_src vref 10k
+Vout vout 0 pwl(0 0 {tramp * 1.8 / vdd} 1.8)
+Vfb fb 0 pwl(0 0 {tramp * 1.8 / vdd} 1.2)
+Vt0 t0 0 pwl(0 0 {tramp * 1.8 / vdd} {0.7147 * 1.8})
+Vt3 t3 0 pwl(0 0 {tramp * 1.8 / vdd} {0.7057 * 1.8})
+Xcore vin 0 nbias 0 vin vref fb vout core
+Xbor vin 0 vout vref t0 t3 nbias 0 bor_n bor
+Cbor bor_n 0 0.5p
+
+* sense: one copy of the tail unit, drain at 1 V
+Vd1 vd1 0 1.0
+Vsns vd1 dtail 0
 XMt1 dtail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMt2 dtail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMt3 dtail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMt4 dtail nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Bench copy of the bias resistor (R1..R4 of ip/bias/bias.sch: 4 x 0.35/50), fed 0.25 uA:
 * R = v(rc) / 0.25 uA. It must follow the schematic's resistor.
@@ -73,7 +67,7 @@ let vrc = v(rc)
 let rcorner = vrc[npts - 1] / 0.25u
 let tkv = v(tk)
 let ut = 8.617333e-5 * tkv[npts - 1]
-let iexp = 4 * 1.45 * ut * ln(4) / rcorner
+let iexp = 1.45 * ut * ln(4) / rcorner
 let ratio = ifin / iexp
 
 * settled: the tail current 20 us before the end
@@ -105,11 +99,11 @@ print final_ua expect_ua ratio startup_na r_kohm drift peak_ua vin_i90
 
 let ok = 1
 if ratio < 0.5
-  echo "bias check: final tail current below 0.5x of 4 n UT ln K / R"
+  echo "bias check: final current below 0.5x of n UT ln K / R"
   let ok = 0
 end
 if ratio > 2
-  echo "bias check: final tail current above 2x of 4 n UT ln K / R"
+  echo "bias check: final current above 2x of n UT ln K / R"
   let ok = 0
 end
 if istart > 10n
@@ -117,7 +111,7 @@ if istart > 10n
   let ok = 0
 end
 if drift > 0.01
-  echo "bias check: tail current not settled within 1% over the last 20 us"
+  echo "bias check: current not settled within 1% over the last 20 us"
   let ok = 0
 end
 if tvin < 0
@@ -125,7 +119,7 @@ if tvin < 0
   let ok = 0
 end
 if ti90 < 0
-  echo "bias check: no crossing of 90% of the final tail current after t = 0"
+  echo "bias check: no crossing of 90% of the final current after t = 0"
   let ok = 0
 end
 if ok = 1

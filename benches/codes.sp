@@ -49,7 +49,11 @@ Rt2 trim2_src trim2 1k
 Rt3 trim3_src trim3 1k
 Rt4 trim4_src trim4 1k
 
-Xdut vin vout 0 vref trim4 trim3 trim2 trim1 trim0 bunker_rail
+* SLEEP low through 1 kohm (active mode); BOR_N loaded as by the domain
+Vslp sleep_src 0 0
+Rslp sleep_src sleep 1k
+Cbor bor_n 0 0.5p
+Xdut vin vout 0 vref trim4 trim3 trim2 trim1 trim0 sleep bor_n bunker_rail
 
 * 100 uA load, collapsing below ~0.2 V
 Bload vout 0 I={iload_codes} * 0.5 * (1 + tanh((v(vout) - 0.2) / 0.03))

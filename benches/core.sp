@@ -10,13 +10,14 @@
 .include build/netlist/bias.spice
 .include build/netlist/divider.spice
 vin VIN 0 pwl 0 0 10u {vdd}
-xbias VIN 0 NBIAS bias
-xdiv VOUT 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 FB t17 t18 t19 t20 t21 t22 t23
+* active mode: SLPN at VIN, SLP low
+xbias VIN 0 NBIAS VIN bias
+xdiv VOUT 0 VIN t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 FB t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 divider
 vref vr 0 1.2
 rvref vr VREF 10k
 bload VOUT 0 i = 100u * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
-xdut VIN 0 NBIAS VREF FB VOUT core
+xdut VIN 0 NBIAS 0 VIN VREF FB VOUT core
 .control
 set num_threads=1
 save v(VOUT)

@@ -6,7 +6,7 @@
 vin vsup 0 pwl 0 0 10u 2.0
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 bload VOUT 0 i = 1m * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control
 set num_threads=1

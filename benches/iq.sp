@@ -7,7 +7,7 @@
 vin vsup 0 pwl 0 0 10u {vdd}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 .control
 set num_threads=1
 set wr_singlescale

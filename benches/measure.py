@@ -282,6 +282,60 @@ def db_at(f, h, f0):
     return float(np.interp(math.log10(f0), np.log10(f), mag))
 
 
+# ------------------------------------------------------------------ logic edges
+
+def logic_edges(t, y, supply, lo=0.3, hi=0.7, supply_min=0.6):
+    """Edges of a logic signal y that swings from 0 to its supply: [(time, +1 or -1)].
+
+    The state turns high where y rises through hi x supply and low where it falls through
+    lo x supply (a hysteresis, so noise near one threshold makes no edges). Samples where the
+    supply is below supply_min carry no logic level and are skipped; the first valid sample
+    sets the state without an edge. An edge's time is interpolated at its threshold.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    s = np.asarray(supply, dtype=float)
+    if not (len(t) == len(y) == len(s)) or len(t) < 2:
+        raise MeasureError("logic edges: need two or more samples of equal length")
+    if not (0 < lo < hi < 1):
+        raise MeasureError("logic edges: thresholds %g, %g not 0 < lo < hi < 1" % (lo, hi))
+    edges, state = [], None
+    for i in range(len(t)):
+        if s[i] < supply_min:
+            continue
+        r = y[i] / s[i]
+        if state is None:
+            state = r >= 0.5
+            continue
+        level = hi if not state else lo
+        if (not state and r >= hi) or (state and r <= lo):
+            # interpolate the crossing of level x supply between i - 1 and i
+            a = y[i - 1] - level * s[i - 1]
+            b = y[i] - level * s[i]
+            f = 0.0 if a == b else min(max(a / (a - b), 0.0), 1.0)
+            edges.append((float(t[i - 1] + f * (t[i] - t[i - 1])), -1 if state else 1))
+            state = not state
+    if state is None:
+        raise MeasureError("logic edges: the supply never reached %g V" % supply_min)
+    return edges
+
+
+def count_edges(edges, sign=None, t0=None, t1=None):
+    """Number of edges (rising +1, falling -1, or both for sign None) with t0 <= time <= t1."""
+    return sum(1 for te, s in edges
+               if (sign is None or s == sign) and (t0 is None or te >= t0)
+               and (t1 is None or te <= t1))
+
+
+def first_edge(edges, sign, t0=None):
+    """Time of the first edge of that sign at or after t0."""
+    for te, s in edges:
+        if s == sign and (t0 is None or te >= t0):
+            return te
+    raise MeasureError("no %s edge%s" % ("rising" if sign > 0 else "falling",
+                                          "" if t0 is None else " after %g s" % t0))
+
+
 # ------------------------------------------------------------------ picking a worst
 
 def _finite_list(values):

@@ -26,7 +26,7 @@
 vin vsup 0 dc {vdd} ac 1
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 iload VOUT 0 {iload}
 .nodeset v(xdut.NBIAS)=0.6 v(VOUT)=1.8 v(xdut.FB)=1.2
 .control

@@ -1,8 +1,10 @@
-* Bench pins shared by the decks: VREF 1.20 V through 10 kohm from t = 0, and TRIM at code 16
-* (TRIM4 high, the rest low) through 1 kohm. The TRIM levels are static levels of the
-* always-on domain, present from t = 0, so they are DC here (also for the .op benches);
-* the codes and trim benches, which change codes, give them 10 ns edges.
-vref vr0 0 1.2
+* pins shared by the decks: VREF, TRIM at code 16, SLEEP, BOR_N's load
+* VREF and TRIM are present from t = 0, so DC here; the codes and trim decks give TRIM edges
+.param vrefv=1.2
+.param sleep=0
+.param tsleep=100u
+.param twake=1
+vref vr0 0 {vrefv}
 rref vr0 VREF 10k
 vt4 t4s 0 {vlogic}
 rt4 t4s TRIM4 1k
@@ -10,3 +12,7 @@ rt3 TRIM3 0 1k
 rt2 TRIM2 0 1k
 rt1 TRIM1 0 1k
 rt0 TRIM0 0 1k
+* SLEEP: low, or high from tsleep to twake where sleep = 1; 10 ns edges through 1 kohm
+vslp slp0 0 pwl 0 0 {tsleep} 0 {tsleep + 10n} {sleep * vlogic} {twake} {sleep * vlogic} {twake + 10n} 0
+rslp slp0 SLEEP 1k
+cbor BOR_N 0 0.5p

@@ -70,7 +70,13 @@ def _startup(t, v, t_settle):
 def startup(tab):
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
     t171, vpk = _startup(t, v, float(t[-1]))
-    return [("t_171_us", t171 * 1e6), ("vpeak_v", vpk), ("vout_t0_mv", 1e3 * float(v[0]))]
+    edges = m.logic_edges(t, m.column(tab, "v(bor_n)"), v)
+    figs = [("t_171_us", t171 * 1e6), ("vpeak_v", vpk), ("vout_t0_mv", 1e3 * float(v[0])),
+            ("bor_rises", m.count_edges(edges, +1)), ("bor_falls", m.count_edges(edges, -1))]
+    # VOUT at the flag's first rise, only where it rose; a row on it fails when missing
+    if m.count_edges(edges, +1):
+        figs.append(("bor_rise_vout_v", m.value_at(t, v, m.first_edge(edges, +1))))
+    return figs
 
 
 def startramp(tab):
@@ -79,14 +85,30 @@ def startramp(tab):
     return [("vpeak_v", vpk), ("t_171_us", t171 * 1e6)]
 
 
+def _param(name, default):
+    """A row's parameter as signoff passes it (SIGNOFF_NAME), or the deck's default."""
+    raw = os.environ.get("SIGNOFF_" + name.upper())
+    if raw is None or raw == "":
+        return default
+    return m.env_float("SIGNOFF_" + name.upper())
+
+
+def _bor_edges_after(tab, t0):
+    """BOR_N's edges from t0 on: the flag must not move on an in-window event."""
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    edges = m.logic_edges(t, m.column(tab, "v(bor_n)"), v)
+    return m.count_edges(edges, None, t0)
+
+
 def linestep(tab):
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
-    t_step = 600e-6
-    m.require_span(t, 900e-6)
+    t_step = _param("tev", 600e-6)
+    m.require_span(t, t_step + 300e-6)
     v0 = m.plateau(t, v, t_step - 50e-6, t_step, tol=2e-3)
     vpk = m.peak(t, v, t_step, float(t[-1]))
     _, vw = m.window(t, v, t_step, float(t[-1]))
-    return [("vpeak_v", vpk), ("vmin_v", float(vw.min())), ("vbefore_v", v0)]
+    return [("vpeak_v", vpk), ("vmin_v", float(vw.min())), ("vbefore_v", v0),
+            ("bor_edges", _bor_edges_after(tab, t_step - 50e-6))]
 
 
 def _event(tab, t_event, t_stop):
@@ -111,8 +133,9 @@ def loadstep(tab):
 
 
 def line(tab):
-    # VIN 2.0 -> 5.5 V from 600 us, back to 2.0 V from 810 us, recorded to 1120 us
-    return _event(tab, 600e-6, 1120e-6)
+    # VIN 2.0 -> 5.5 V from tev, back to 2.0 V from tev + 210 us, recorded to tev + 520 us
+    tev = _param("tev", 600e-6)
+    return _event(tab, tev, tev + 520e-6) + [("bor_edges", _bor_edges_after(tab, tev - 50e-6))]
 
 
 def brownout(tab):
@@ -123,6 +146,112 @@ def brownout(tab):
     vend = dict(figs)["vend_v"]
     t_back = m.settle_time(t, v, 850e-6, vend, 0.01 * vend)
     return figs + [("t_back_us", 1e6 * t_back)]
+
+
+# sleep: SLEEP high 200 us .. 4.7 ms; plateau ends (s) of sleep 0 / 10 / 100 uA, active 100 / 10 / 0 uA
+SLEEP_READS = {"s0": 2.7e-3, "s10u": 3.7e-3, "s100u": 4.7e-3,
+               "a100u": 5.0e-3, "a10u": 5.3e-3, "a0": 5.8e-3}
+
+
+def sleep(tab):
+    t, v, i = m.column(tab, "time"), m.column(tab, "v(vout)"), m.column(tab, "iin")
+    m.require_span(t, SLEEP_READS["a0"])
+    _guard(t, v)
+    # iq over the last 200 us of the no-load sleep plateau, VOUT settled and IIN flat there
+    t1 = SLEEP_READS["s0"]
+    t0 = t1 - 200e-6
+    v_end = m.plateau(t, v, t1 - 20e-6, t1)
+    _, vw = m.window(t, v, t0, t1)
+    dev = float(max(abs(vw - v_end))) / v_end
+    if dev > 1e-3:
+        raise m.MeasureError("VOUT not settled within 0.1%% at the read point (%.3g%%)" % (100 * dev))
+    i_read = m.plateau(t, i, t0, t1)
+    if i_read <= 0:
+        raise m.MeasureError("input current %g A is not positive" % i_read)
+    di = m.slope(t, i, t0, t1) * 200e-6
+    if abs(di) > 0.01 * i_read:
+        raise m.MeasureError("IIN not flat at the read point: %.3g A change over 200 us" % di)
+    reads = {k: m.plateau(t, v, tr - 50e-6, tr, tol=2e-3) for k, tr in SLEEP_READS.items()}
+    shifts = [100 * (reads["s" + k] - reads["a" + k]) / reads["a" + k] for k in ("0", "10u", "100u")]
+    return ([("iq_ua", i_read * 1e6), ("shift_pct", m.worst_abs(shifts))]
+            + [("vout_%s_v" % k, x) for k, x in reads.items()]
+            + [("bor_edges", _bor_edges_after(tab, 150e-6))])
+
+
+# sleepstep: entry at 300 us, exit at 2.3 ms, ramp to 1 mA over 2.31 .. 3.31 ms
+SLEEPSTEP = dict(entry=300e-6, exit=2.3e-3, ramp=2.31e-3, ramp_end=3.31e-3, stop=3.6e-3)
+
+
+def sleepstep(tab):
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    s = SLEEPSTEP
+    m.require_span(t, s["stop"])
+    v0 = m.plateau(t, v, s["entry"] - 50e-6, s["entry"], tol=2e-3)
+    lo, hi = m.extremes(t, v, s["entry"], s["ramp"])
+    return [("vmin_v", lo), ("vmax_v", hi), ("vbefore_v", v0),
+            ("bor_edges", _bor_edges_after(tab, s["entry"] - 50e-6)),
+            ("undershoot_mv", m.undershoot_mv(t, v, s["ramp"], s["ramp"], s["stop"])),
+            ("recovery_pct", m.recovery_pct(t, v, s["ramp"], s["ramp_end"]))]
+
+
+def sleepstart(tab):
+    # start-up in sleep until the 10 -> 100 uA step at 2 ms, recorded to 2.5 ms
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    t_step = 2e-3
+    m.require_span(t, 2.5e-3)
+    if float(v[0]) < -10e-3:
+        raise m.MeasureError("VOUT starts at %.4f V, below -10 mV" % v[0])
+    t171 = m.first_crossing(t, v, 1.71, rising=True)
+    _, vpk = m.extremes(t, v, 0.0, t_step)
+    m.plateau(t, v, t_step - 50e-6, t_step, tol=5e-3)
+    lo, _ = m.extremes(t, v, t_step, 2.5e-3)
+    return [("t_171_us", t171 * 1e6), ("vpeak_v", vpk), ("step_vmin_v", lo)]
+
+
+def bor(tab):
+    # VIN 3.3 -> 1.5 V over tev .. tev + 1 ms, back over tev + 1.5 .. 2.5 ms, end tev + 3 ms
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    tev = _param("tev", 1.5e-3)
+    m.require_span(t, tev + 3e-3)
+    edges = m.logic_edges(t, m.column(tab, "v(bor_n)"), v)
+    figs = [("falls", m.count_edges(edges, -1, tev)), ("rises", m.count_edges(edges, +1, tev)),
+            ("rises_total", m.count_edges(edges, +1))]
+    # thresholds only where the flag moved; a row that needs them fails when they are missing
+    if m.count_edges(edges, -1, tev):
+        t_fall = m.first_edge(edges, -1, tev)
+        v_fall = m.value_at(t, v, t_fall)
+        figs.append(("vfall_v", v_fall))
+        if m.count_edges(edges, +1, t_fall):
+            v_rise = m.value_at(t, v, m.first_edge(edges, +1, t_fall))
+            figs += [("vrise_v", v_rise), ("hyst_mv", 1e3 * (v_rise - v_fall))]
+    return figs
+
+
+def fastup(tab):
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    m.require_span(t, 300e-6)
+    if float(v[0]) < -10e-3:
+        raise m.MeasureError("VOUT starts at %.4f V, below -10 mV" % v[0])
+    vend = m.plateau(t, v, 280e-6, 300e-6, tol=5e-3)
+    return [("vpeak_v", m.peak(t, v)), ("vend_v", vend),
+            ("t_171_us", 1e6 * m.first_crossing(t, v, 1.71, rising=True))]
+
+
+def restart(tab):
+    # VIN back from the dip from 510 us; VOUT must pass 1.71 V and stay regulated to 900 us
+    t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
+    t_back = 510e-6
+    m.require_span(t, 900e-6)
+    m.plateau(t, v, 250e-6, 300e-6, tol=2e-3)
+    vend = m.plateau(t, v, 850e-6, 900e-6, tol=5e-3)
+    if vend < 1.71:
+        raise m.MeasureError("VOUT %.4f V at the end: no restart" % vend)
+    lo, _ = m.extremes(t, v, 300e-6, t_back)
+    if m.value_at(t, v, t_back) >= 1.71:
+        t_up = 0.0
+    else:
+        t_up = m.first_crossing(t, v, 1.71, rising=True, after=t_back) - t_back
+    return [("t_back_us", 1e6 * t_up), ("vdip_v", lo), ("vpeak_v", m.peak(t, v, t_back, 900e-6))]
 
 
 # smallstep edges: (time, end of its hold, VOUT dips first, figure name)
@@ -326,25 +455,40 @@ BENCHES = {
     "whole": (whole, "whole.dat", ["time", "v(vout)"]),
     "brownout": (brownout, "brownout.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "iq": (iq, "iq.dat", ["time", "v(vout)", "iin"]),
-    "startup": (startup, "startup.dat", ["time", "v(vout)"]),
+    "startup": (startup, "startup.dat", ["time", "v(vout)", "v(bor_n)"]),
     "startramp": (startramp, "startramp.dat", ["time", "v(vout)"]),
-    "linestep": (linestep, "linestep.dat", ["time", "v(vout)"]),
+    "linestep": (linestep, "linestep.dat", ["time", "v(vout)", "v(bor_n)"]),
     "ramp": (ramp, "ramp.dat", ["time", "v(vout)"]),
     "release": (release, "release.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "loadstep": (loadstep, "loadstep.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
-    "line": (line, "line.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
+    "line": (line, "line.dat", ["time", "v(vout)", "v(xdut.xcore.gate)", "v(bor_n)"]),
     "smallstep": (smallstep, "smallstep.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "dropout": (dropout, "dropout.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "offset": (offset, "offset.dat", ["time", "dv"]),
     "loop": (loop, "loop.dat", ["frequency", "lg"]),
     "psrr": (psrr, "psrr.dat", ["frequency", "h"]),
     "noise": (noise, "noise.dat", ["frequency", "onoise_spectrum"]),
+    "sleep": (sleep, "sleep.dat", ["time", "v(vout)", "iin", "v(bor_n)"]),
+    "sleepstep": (sleepstep, "sleepstep.dat", ["time", "v(vout)", "v(bor_n)"]),
+    "sleepstart": (sleepstart, "sleepstart.dat", ["time", "v(vout)"]),
+    "bor": (bor, "bor.dat", ["time", "v(vout)", "v(bor_n)"]),
+    "fastup": (fastup, "fastup.dat", ["time", "v(vout)"]),
+    "restart": (restart, "restart.dat", ["time", "v(vout)"]),
 }
 
 
 def run(bench):
     fn, fname, cols = BENCHES[bench]
     return fn(_load(fname, cols))
+
+
+def run_table(bench, table):
+    """A bench's figures from a table already read ({column name: array})."""
+    fn, _, cols = BENCHES[bench]
+    tab = {k.lower(): v for k, v in table.items()}
+    for c in cols:
+        m.column(tab, c)
+    return fn(tab)
 
 
 def main(argv):

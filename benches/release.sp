@@ -13,7 +13,7 @@
 vin vsup 0 pwl 0 0 10u {vdd}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 vlset lset 0 pwl 0 1m 600u 1m 601u 0
 bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control

@@ -20,7 +20,7 @@
 vin vsup 0 pwl 0 0 10u {vdd}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 vlset lset 0 pwl 0 10u 600u 10u 600.1u 110u 800u 110u 800.1u 10u 1000u 10u 1050u 0.9m
 + 1300u 0.9m 1300.1u 1m 1500u 1m 1500.1u 0.9m
 bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))

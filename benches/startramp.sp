@@ -1,14 +1,16 @@
-* startramp: VIN from 0 to 3.3 V in {tramp} (slower ramps than the startup row: 100 us,
-* 200 us, 1 ms), 100 uA load collapsing below ~0.2 V. Between the bias coming up and VIN
-* passing 1.8 V the loop is in dropout and the gate sits low; the overshoot when it leaves
-* dropout must stay below 1.98 V. benches/post.py startramp prints vpeak_v and t_171_us.
+* startramp: VIN 0 -> {vtop} in {tramp}, slower than the startup row, at {iload}
+* out of dropout, the gate parked low: the overshoot must stay below 1.98 V
 .include ip/core.spice
 .include ip/bunker_rail.spice
-vin vsup 0 pwl 0 0 {tramp} 3.3
+.param vtop=3.3
+.param iload=100u
+* supply
+vin vsup 0 pwl 0 0 {tramp} {vtop}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
-bload VOUT 0 i = 100u * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
+* load, collapsing below ~0.2 V as VIN starts at 0
+bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .csparam tstop = {tramp + 400u}
 .control
 set num_threads=1

@@ -8,14 +8,14 @@
 vin vsup 0 pwl 0 0 10u 3.3
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 bload VOUT 0 i = 100u * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VOUT)
+save v(VOUT) v(BOR_N)
 tran 0.1u 500u 0 0.1u
-wrdata startup.dat v(VOUT)
+wrdata startup.dat v(VOUT) v(BOR_N)
 .endc
 .end

@@ -79,7 +79,10 @@ def write_deck(header: str, netlist: str, code: int, points: Sequence[trim.Point
     lines += [
         "* 100 uA sink that collapses below ~0.2 V (a real load draws nothing at 0 V)",
         "BLOAD VOUT 0 I={iload}*0.5*(1+tanh((v(VOUT)-0.15)/0.02))",
-        "xdut VIN VOUT VSS VREF_PIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail",
+        "VSLEEP sleep_src 0 DC 0",
+        "RSLEEP sleep_src SLEEP 1k",
+        "CBOR BOR_N 0 0.5p",
+        "xdut VIN VOUT VSS VREF_PIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail",
         ".control",
         "set num_threads=1",
         "save VOUT",

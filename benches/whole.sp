@@ -11,7 +11,7 @@
 vin vsup 0 pwl 0 0 10u {vdd}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail
+xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 * load: I(t) x smooth collapse of VOUT below 0.2 V
 vlset lset 0 pwl 0 0 600u 0 610u 100u 1200u 100u 1210u 1m 1800u 1m
 bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))

@@ -1,13 +1,12 @@
-* bunker_rail: the whole macro. Port order as in the plan:
-*   VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-* bias -> NBIAS -> core (ota + pass) -> VOUT -> divider (32 taps) -> taptree (TRIM) -> FB -> core.
-* The 100 pF load is twenty separate 50 x 50 um cap_mim_m3_1 units (5 pF each), no m=.
-.subckt bunker_rail VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xbias VIN VSS NBIAS bias
-xcore VIN VSS NBIAS VREF FB VOUT core
-xdiv  VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 divider
-xtree VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB taptree
-* CL: 20 x 5 pF = 100 pF
+* bunker_rail: 1.80 V capless LDO macro
+.subckt bunker_rail VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N
+xshift VIN VSS VOUT SLEEP SLP SLPN lshift
+xbias  VIN VSS NBIAS SLPN bias
+xcore  VIN VSS NBIAS SLP SLPN VREF FB VOUT core
+xdiv   VOUT VSS SLPN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 divider
+xtree  VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB taptree
+xbor   VIN VSS VOUT VREF T0 T3 NBIAS SLP BOR_N bor
+* load: twenty 5 pF MIM units, no m=
 XCL1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1

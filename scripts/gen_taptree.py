@@ -19,9 +19,17 @@ LEVELS = 5
 NMOS = dict(model="nfet_01v8", W=0.42, L=0.15)
 PMOS = dict(model="pfet_01v8_lvt", W=0.42, L=0.35)
 PINV = dict(model="pfet_01v8", W=0.42, L=0.35)
-# Estimated wire loads (ideal capacitors, as in the other leaf cells): FB's route to the
-# OTA input in the core, each TRIM line along its TGs, each node between tree levels.
-C_FB, C_TRIM, C_NODE = "20f", "5f", "1f"
+# Estimated wire loads (ideal capacitors, as in the other leaf cells), scaled from the drawn
+# core's extraction (its FB 29 fF, local nets 10 to 35 fF): FB's route to the OTA input,
+# each TRIM line along its TGs, each node between tree levels.
+C_FB, C_TRIM, C_NODE = "30f", "20f", "5f"
+# Capacitive divider across the tree: FB follows VOUT at 2/3 above the string's corner
+# (R_thev ~1.6 Mohm at code 16), so the string adds no pole in the loop, and FB does not
+# wait for the tree while VOUT, its supply, is still low at power-up.
+CFF = dict(name="CFF", W=42, L=42, top="FB", bot="VOUT",
+           why="42x42 MIM ~3.5 pF VOUT to FB, twice CFB with FB's own ~0.2 pF")
+CFB = dict(name="CFB", W=25, L=25, top="FB", bot="VSS",
+           why="25x25 MIM ~1.3 pF FB to VSS, the lower leg of the 2/3 divider")
 WHY_TG_N = "minimum 0.42/0.15: FB drives only a gate, least leakage and charge"
 WHY_TG_P = "minimum 0.42/0.35 LVT: carries the ~1.2 V taps, R_on only sets a far pole"
 WHY_INV_N = "minimum 0.42/0.15: drives only TG gates, static levels"
@@ -94,6 +102,13 @@ def schematic():
     loads += [(f"TRIM{k}{b}", C_TRIM, "TRIM line along its gates")
               for k in range(LEVELS) for b in ("", "B")]
     loads += [(y, C_NODE, "node between tree levels") for k, j, a, b, y in tree() if y != "FB"]
+    for i, c in enumerate((CFF, CFB)):
+        x, y = LEVELS * 900 + 300, 1800 + i * 200
+        out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={c['name']} "
+                   f"W={c['W']} L={c['L']} MF=1 model=cap_mim_m3_1 spiceprefix=X}}")
+        out.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{c['name']}_0 lab={c['top']}}}")
+        out.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{c['name']}_1 lab={c['bot']}}}")
+        out.append(f"T {{{c['name']}: {c['why']}}} {x + 40} {y - 20} 0 0 0.15 0.15 {{}}")
     for i, (net, value, why) in enumerate(loads):
         x, y = LEVELS * 900 + 600 + (i % 6) * 300, (i // 6) * 150
         out.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=CW{i} value={value} m=1}}")

@@ -173,13 +173,24 @@ def test_whole_figures(tmp_path, monkeypatch):
 def test_startup_figures(tmp_path, monkeypatch):
     t = np.linspace(0, 400e-6, 4001)
     v = np.clip((t - 50e-6) * 1.8 / 100e-6, 0, 1.8)      # crosses 1.71 V at 145 us
-    write(tmp_path / "startup.dat", ["time", "v(VOUT)"], zip(t, v))
+    b = np.where(t >= 160e-6, v, 0.0)                     # BOR_N rises once at 160 us
+    head = ["time", "v(VOUT)", "v(BOR_N)"]
+    write(tmp_path / "startup.dat", head, zip(t, v, b))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     figs = dict(post.run("startup"))
     assert figs["t_171_us"] == pytest.approx(145.0, rel=1e-3)
     assert figs["vpeak_v"] == pytest.approx(1.8)
+    assert (figs["bor_rises"], figs["bor_falls"]) == (1, 0)
+    assert figs["bor_rise_vout_v"] == pytest.approx(1.8)
+    # BOR_N following VOUT up from the start is high without an edge: no rise, no figure
+    write(tmp_path / "startup.dat", head, zip(t, v, v))
+    figs = dict(post.run("startup"))
+    assert figs["bor_rises"] == 0 and "bor_rise_vout_v" not in figs
+    # a rise at 100 us, VOUT there 0.9 V
+    write(tmp_path / "startup.dat", head, zip(t, v, np.where(t >= 100e-6, v, 0.0)))
+    assert dict(post.run("startup"))["bor_rise_vout_v"] == pytest.approx(0.9, rel=1e-2)
     v[0] = -0.05                                          # starts below -10 mV
-    write(tmp_path / "startup.dat", ["time", "v(VOUT)"], zip(t, v))
+    write(tmp_path / "startup.dat", head, zip(t, v, b))
     with pytest.raises(m.MeasureError):
         post.run("startup")
 
@@ -256,14 +267,15 @@ def test_event_extremes_unsettled_fails():
         m.event_extremes(t, moving_before, 600e-6)
 
 
-EVENT_HEAD = ["time", "v(VOUT)", "v(xdut.xcore.gate)"]
+EVENT_HEAD = ["time", "v(VOUT)", "v(xdut.xcore.gate)", "v(BOR_N)"]
 
 
 @pytest.mark.parametrize("bench,t_stop", [("release", 1000e-6), ("loadstep", 1000e-6), ("line", 1120e-6)])
 def test_event_benches(tmp_path, monkeypatch, bench, t_stop):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     t, v, g = event_record(t_stop=t_stop, vpk=2.05, vdip=1.45, v_pre_spike=0.9)
-    write(tmp_path / (bench + ".dat"), EVENT_HEAD, zip(t, v, g))
+    b = v.copy()                                    # BOR_N high throughout: no edge
+    write(tmp_path / (bench + ".dat"), EVENT_HEAD, zip(t, v, g, b))
     figs = dict(post.run(bench))
     assert figs["vmax_v"] == pytest.approx(2.05)
     assert figs["vmin_v"] == pytest.approx(1.45)
@@ -271,13 +283,13 @@ def test_event_benches(tmp_path, monkeypatch, bench, t_stop):
     assert post.main(["post.py", bench]) == 0
     # a record cut short (an aborted transient) fails
     n = int(0.8 * len(t))
-    write(tmp_path / (bench + ".dat"), EVENT_HEAD, zip(t[:n], v[:n], g[:n]))
+    write(tmp_path / (bench + ".dat"), EVENT_HEAD, zip(t[:n], v[:n], g[:n], b[:n]))
     assert post.main(["post.py", bench]) == 1
     # no gate column fails
     write(tmp_path / (bench + ".dat"), ["time", "v(VOUT)"], zip(t, v))
     assert post.main(["post.py", bench]) == 1
     # garbled number fails
-    (tmp_path / (bench + ".dat")).write_text("time v(VOUT) v(xdut.xcore.gate)\n0 1.8 3.3\n1e-6 1.8x 3.3\n")
+    (tmp_path / (bench + ".dat")).write_text("time v(VOUT) v(xdut.xcore.gate) v(BOR_N)\n0 1.8 3.3 1.8\n1e-6 1.8x 3.3 1.8\n")
     assert post.main(["post.py", bench]) == 1
     # no file fails
     os.remove(tmp_path / (bench + ".dat"))
@@ -288,7 +300,7 @@ def test_event_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     t, v, g = event_record()
     v = np.where(t > 950e-6, 1.80 + (t - 950e-6) * 200.0, v)         # not settled at the end
-    write(tmp_path / "release.dat", EVENT_HEAD, zip(t, v, g))
+    write(tmp_path / "release.dat", EVENT_HEAD, zip(t, v, g, v))
     assert post.main(["post.py", "release"]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -298,11 +310,14 @@ def test_linestep_from_the_rise(tmp_path, monkeypatch):
     t = np.linspace(0, 900e-6, 9001)
     v = np.interp(t, [0, 600e-6, 610e-6, 640e-6, 700e-6, 900e-6], [1.80, 1.80, 2.30, 1.55, 1.80, 1.80])
     v[np.abs(t - 100e-6) < 1e-6] = 1.0              # start-up dip before the rise: not counted
-    write(tmp_path / "linestep.dat", ["time", "v(VOUT)"], zip(t, v))
+    b = np.where(t < 620e-6, v, 0.0)                # BOR_N falls at 620 us
+    head = ["time", "v(VOUT)", "v(BOR_N)"]
+    write(tmp_path / "linestep.dat", head, zip(t, v, b))
     figs = dict(post.run("linestep"))
     assert figs["vpeak_v"] == pytest.approx(2.30)
     assert figs["vmin_v"] == pytest.approx(1.55)
-    write(tmp_path / "linestep.dat", ["time", "v(VOUT)"], zip(t[:8000], v[:8000]))
+    assert figs["bor_edges"] == 1
+    write(tmp_path / "linestep.dat", head, zip(t[:8000], v[:8000], b[:8000]))
     with pytest.raises(m.MeasureError):             # record cut short
         post.run("linestep")
 
@@ -388,7 +403,7 @@ def test_smallstep_worst_of_both_orders(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for ratios in ([0.40, 0.10, 0.05, 0.20], [0.05, 0.20, 0.10, 0.40]):
         t, v, g = smallstep_record(ratios)
-        write(tmp_path / "smallstep.dat", EVENT_HEAD, zip(t, v, g))
+        write(tmp_path / "smallstep.dat", EVENT_HEAD[:3], zip(t, v, g))
         figs = dict(post.run("smallstep"))
         expect = [ring_overshoot_pct(a_for(r)) for r in ratios]
         assert figs["overshoot_pct"] == pytest.approx(max(expect), rel=2e-3)
@@ -401,11 +416,11 @@ def test_smallstep_worst_of_both_orders(tmp_path, monkeypatch):
 def test_smallstep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     t, v, g = smallstep_record([0.1, 0.1, 0.95, 0.1])       # third edge still ringing
-    write(tmp_path / "smallstep.dat", EVENT_HEAD, zip(t, v, g))
+    write(tmp_path / "smallstep.dat", EVENT_HEAD[:3], zip(t, v, g))
     assert post.main(["post.py", "smallstep"]) == 1
     t, v, g = smallstep_record([0.1, 0.1, 0.1, 0.1])
     v = np.where(t >= 1500e-6, 1.8, v)                       # last edge missing: no excursion
-    write(tmp_path / "smallstep.dat", EVENT_HEAD, zip(t, v, g))
+    write(tmp_path / "smallstep.dat", EVENT_HEAD[:3], zip(t, v, g))
     assert post.main(["post.py", "smallstep"]) == 1
     write(tmp_path / "smallstep.dat", ["time", "v(VOUT)"], zip(t, v))
     assert post.main(["post.py", "smallstep"]) == 1          # no gate column

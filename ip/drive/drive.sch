@@ -13,6 +13,7 @@ C {iopin.sym} -300 -280 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -300 -260 0 0 {name=p6 lab=RZM}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=VOUT}
 C {iopin.sym} -300 -220 0 0 {name=p8 lab=BST}
+C {iopin.sym} -300 -200 0 0 {name=p9 lab=SLP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MRN L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -30,16 +31,16 @@ C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=VIN}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=PR}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=PR}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VIN}
-T {MRP PMOS diode of that current; its node PR also biases the leaker MLK} 460 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MRQ L=2 W=1 nf=1 mult=1
+T {MRP PMOS diode of the leaker bias; PR biases the leaker MLK} 460 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MRQ L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=VIN}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=PR}
+C {lab_pin.sym} 820 0 0 0 {name=l10 lab=PQ}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=VB}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VIN}
-T {MRQ copy of MRP: ~50 nA into the VB replica stack} 880 40 0 0 0.16 0.16 {}
+T {MRQ 4 x MRPQ: ~50 nA into the VB stack in active, 1/8 of it in sleep} 880 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=MRB1 L=2 W=30 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -260,3 +261,39 @@ C {lab_pin.sym} 1240 1320 0 0 {name=l108 lab=PR}
 C {lab_pin.sym} 1280 1350 0 0 {name=l109 lab=BST}
 C {lab_pin.sym} 1280 1320 0 0 {name=l110 lab=VIN}
 T {MLK leaker, 2 x 18/1 on PR (~70 x MRP, ~3 uA at tt): returns the clamp node BST to VIN faster than CT dVIN/dt (0.35 uA) on any line step, so the start-up clamp is disarmed once the bias runs (P2); off before the bias runs, and draws nothing at BST = VIN} 1300 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1540 0 0 {name=MRNL L=2 W=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=lMRNLd lab=PR}
+C {lab_pin.sym} -20 1540 0 0 {name=lMRNLg lab=NBIAS}
+C {lab_pin.sym} 20 1570 0 0 {name=lMRNLs lab=SL2}
+C {lab_pin.sym} 20 1540 0 0 {name=lMRNLb lab=VSS}
+T {MRNL 7 x MRN, on in sleep only: with NBIAS at 1/8 the leaker keeps its ~50 nA} 40 1580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1540 0 0 {name=MSWL L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 440 1510 0 0 {name=lMSWLd lab=SL2}
+C {lab_pin.sym} 400 1540 0 0 {name=lMSWLg lab=SLP}
+C {lab_pin.sym} 440 1570 0 0 {name=lMSWLs lab=VSS}
+C {lab_pin.sym} 440 1540 0 0 {name=lMSWLb lab=VSS}
+T {MSWL source switch of MRNL, on in sleep} 460 1580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=MRNQ L=2 W=1.3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 1510 0 0 {name=lMRNQd lab=PQ}
+C {lab_pin.sym} 820 1540 0 0 {name=lMRNQg lab=NBIAS}
+C {lab_pin.sym} 860 1570 0 0 {name=lMRNQs lab=VSS}
+C {lab_pin.sym} 860 1540 0 0 {name=lMRNQb lab=VSS}
+T {MRNQ ~12 nA from NBIAS: the slope path's idle follows the bias into sleep} 880 1580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1540 0 0 {name=MRPQ L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 1510 0 0 {name=lMRPQs lab=VIN}
+C {lab_pin.sym} 1240 1540 0 0 {name=lMRPQg lab=PQ}
+C {lab_pin.sym} 1280 1570 0 0 {name=lMRPQd lab=PQ}
+C {lab_pin.sym} 1280 1540 0 0 {name=lMRPQb lab=VIN}
+T {MRPQ PMOS diode for MRQ; a quarter of MRQ keeps this leg at ~12 nA} 1300 1580 0 0 0.16 0.16 {}

@@ -12,6 +12,7 @@ C {iopin.sym} -300 -300 0 0 {name=p4 lab=INP}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=INN}
 C {iopin.sym} -300 -260 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=D1}
+C {iopin.sym} -300 -220 0 0 {name=p8 lab=SLPN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +75,7 @@ C {lab_pin.sym} 860 190 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 820 220 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 860 250 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 860 220 0 0 {name=l28 lab=VSS}
-T {M5A-H tail: eight copies of the bias unit 10/2 (0.25 uA each) give 2 uA: slew 2 uA / (Cc + Cgate) keeps start-up at ss_cold well inside 200 us, and 1 uA per side keeps M3/M4 at the pass finger's density} 880 260 0 0 0.16 0.16 {}
+T {M5A-H tail: eight bias units give 2 uA, 1 uA a side, the pass finger's density in M3/M4} 880 260 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 220 0 0 {name=M5B L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,16 +91,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} -20 440 0 0 {name=l34 lab=NBIAS}
-C {lab_pin.sym} 20 470 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 470 0 0 {name=l35 lab=TS}
 C {lab_pin.sym} 20 440 0 0 {name=l36 lab=VSS}
-T {M5C tail unit} 40 480 0 0 0.16 0.16 {}
+T {M5C tail unit, off in sleep} 40 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 440 0 0 {name=M5D L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 410 0 0 {name=l37 lab=TAIL}
 C {lab_pin.sym} 400 440 0 0 {name=l38 lab=NBIAS}
-C {lab_pin.sym} 440 470 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 440 470 0 0 {name=l39 lab=TS}
 C {lab_pin.sym} 440 440 0 0 {name=l40 lab=VSS}
 T {M5D tail unit} 460 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 440 0 0 {name=M5E L=2 W=10 nf=1 mult=1
@@ -108,7 +109,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 410 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} 820 440 0 0 {name=l42 lab=NBIAS}
-C {lab_pin.sym} 860 470 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 860 470 0 0 {name=l43 lab=TS}
 C {lab_pin.sym} 860 440 0 0 {name=l44 lab=VSS}
 T {M5E tail unit} 880 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 440 0 0 {name=M5F L=2 W=10 nf=1 mult=1
@@ -117,7 +118,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 0 {name=l45 lab=TAIL}
 C {lab_pin.sym} 1240 440 0 0 {name=l46 lab=NBIAS}
-C {lab_pin.sym} 1280 470 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1280 470 0 0 {name=l47 lab=TS}
 C {lab_pin.sym} 1280 440 0 0 {name=l48 lab=VSS}
 T {M5F tail unit} 1300 480 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=M5G L=2 W=10 nf=1 mult=1
@@ -126,7 +127,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l49 lab=TAIL}
 C {lab_pin.sym} -20 660 0 0 {name=l50 lab=NBIAS}
-C {lab_pin.sym} 20 690 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 690 0 0 {name=l51 lab=TS}
 C {lab_pin.sym} 20 660 0 0 {name=l52 lab=VSS}
 T {M5G tail unit} 40 700 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=M5H L=2 W=10 nf=1 mult=1
@@ -135,6 +136,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 630 0 0 {name=l53 lab=TAIL}
 C {lab_pin.sym} 400 660 0 0 {name=l54 lab=NBIAS}
-C {lab_pin.sym} 440 690 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 440 690 0 0 {name=l55 lab=TS}
 C {lab_pin.sym} 440 660 0 0 {name=l56 lab=VSS}
 T {M5H tail unit} 460 700 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 660 0 0 {name=MTS L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 630 0 0 {name=lts1 lab=TS}
+C {lab_pin.sym} 820 660 0 0 {name=lts2 lab=SLPN}
+C {lab_pin.sym} 860 690 0 0 {name=lts3 lab=VSS}
+C {lab_pin.sym} 860 660 0 0 {name=lts4 lab=VSS}
+T {MTS sleep switch of M5C-H: in sleep M5A, M5B alone give 1/32 of the active tail} 880 700 0 0 0.16 0.16 {}
