@@ -9,30 +9,30 @@
 #
 # Floorplan (um, origin at the lower left corner):
 #
-#   y 281 +---------------------------------------------------------------------+
-#         |  VIN (m3, top edge)                     Cc: 9 x 50x50 MIM, top plate|
-#         | [M3/M4][VIN ] pass array: 4 rows x 51 fingers  [VOUT]  (m4) = RZM,  |
-#     112 |        trunk   start-up clamp row (MCL, MCD)  trunk  bottom (m3)=VOUT|
-#     109 |  ==== GATE bus (m3) over VIN bus (m2) ====================== VOUT port ->|
-#         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ]   [Rz]-RZM(m4)-+
-#         |              [drive NMOS rows     ][sensor row ]                |
-#         | [M5A-H]      [MRN][MRB1/MRB2 ]                                   |
-#       0 +== VSS bus (m3) ====================================================+
-#         0                                                                  262
+#   y 282 +--------[VIN]------------[FB][VOUT]-----------------------------------+
+#         |         |               shielded   | Cc: 9 x 50x50 MIM, top plates  |
+#         |         | pass array: 4 rows x 51  | (m4) RZM, bottom plates (m3)   |
+#         | [M3/M4] | VIN trunk     [VOUT trunk] VOUT, 1.2 um halo (capm.2b)  |
+#     112 |  FB-+   start-up clamp row (MCL, MCD)                              |
+#     109 |  ===|= GATE bus (m3) over VIN bus (m2) ==========================+   |
+#         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ]   [Rz]-RZM(m4)-+   |
+#         |              [drive NMOS rows     ][sensor row ]                    |
+#         | [M5A-H][MTS] [MRN][MRB1/MRB2][MSWL MRNL MRNQ][MRQ MRPQ]             |
+#       0 +== VSS bus (m3) ======================================================+
+#         0                                                                    263
 #
 # Layers: m1 and m2 inside the device rows, m3 for the trunks, buses and the drive's vertical
-# net columns, m4 for the Cc top plates (RZM), the clamp's BST net and the drive's long runs
-# (VOUT, RZM, NBIAS, BST, SL). The gate net (GATE) runs as an m3 spine over the pass rows' n-wells
-# and VIN straps, and as an m3 bus over the VIN bus, so most of its wiring capacitance goes to
-# VIN rather than to VSS.
+# net columns, m4 for the Cc top plates (RZM), the clamp's BST net, the drive's long runs
+# (VOUT, RZM, NBIAS, BST, SL), the VOUT port and FB with its VSS shields. The gate net (GATE)
+# runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3 bus over the
+# VIN bus, so most of its wiring capacitance goes to VIN rather than to VSS. No strap crosses
+# the matched gates of the pair and the mirror: their strips drop to tracks beyond the rows.
 #
-# Current density (1 mA at 125 C): the kit publishes no electromigration rule. Used here: the
-# estimate of the kit's Magic maintainer for its aluminium, 0.65 mA/um on met1 and met2 and
-# 1.5 mA/um on met3 and met4 (no temperature stated), derated by 2/3 as a margin for 125 C:
-# 0.43 mA/um on met2, 1.0 mA/um on met3, so 1 mA needs 2.3 um of met2 or 1 um of met3.
-# Drawn: VIN trunk 6 um and VOUT trunk 8 um of met3; row straps 8 um of met2 (0.25 mA a row);
-# via2 arrays of 5 x 6.5 um (VIN) and 5 x 7.5 um (VOUT) between each strap and its trunk.
-# The drive carries microamps: its wires are minimum-width tracks.
+# Current density, 1 mA at 125 C. The kit's standard-cell tech LEF (sky130_fd_sc_hd, nom)
+# gives at 90 C: met1, met2 2.8 mA/um; met3, met4 6.8 mA/um; via1 0.29 mA, via2 and via3
+# 0.48 mA a cut. Assumed for 125 C: x0.5 (Black's law, n = 2, Ea ~0.5 eV), so 1.4 and
+# 3.4 mA/um, 0.145 and 0.24 mA a cut. Straps and cuts as drawn: beside the VIN and VOUT
+# straps below. The drive carries microamps: its wires are minimum-width tracks.
 
 # ------------------------------------------------------------------ set-up and helpers
 set root [pwd]
@@ -108,6 +108,31 @@ proc dummytie {x0 y0 nf l j padtop ringin} {
     set x [expr {$x0 + [gx $nf $l $j]}]
     R locali [expr {$x-$l/2.0}] [expr {$y0+$padtop-0.05}] [expr {$x+$l/2.0}] [expr {$y0+$ringin+0.05}]
 }
+# A rectilinear wire of width w through the points {x0 y0 x1 y1 ...}.
+proc wire {layer w pts} {
+    set h [expr {$w/2.0}]
+    foreach {xa ya} [lrange $pts 0 end-2] {xb yb} [lrange $pts 2 end] {
+        R $layer [expr {min($xa,$xb)-$h}] [expr {min($ya,$yb)-$h}] [expr {max($xa,$xb)+$h}] [expr {max($ya,$yb)+$h}]
+    }
+}
+# The points of a rectilinear path moved d to its left (d < 0: to its right).
+proc offset {pts d} {
+    set n [expr {[llength $pts]/2}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [lindex $pts [expr {2*$i}]]; set y [lindex $pts [expr {2*$i+1}]]
+        set nx 0.0; set ny 0.0
+        foreach {a b} [list [expr {$i-1}] $i $i [expr {$i+1}]] {
+            if {$a < 0 || $b >= $n} continue
+            set ux [expr {[lindex $pts [expr {2*$b}]] - [lindex $pts [expr {2*$a}]]}]
+            set uy [expr {[lindex $pts [expr {2*$b+1}]] - [lindex $pts [expr {2*$a+1}]]}]
+            set nx [expr {$nx - ($uy > 0 ? 1 : ($uy < 0 ? -1 : 0))}]
+            set ny [expr {$ny + ($ux > 0 ? 1 : ($ux < 0 ? -1 : 0))}]
+        }
+        lappend out [expr {$x + $d*$nx}] [expr {$y + $d*$ny}]
+    }
+    return $out
+}
 proc range {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { lappend r $i }; return $r }
 # Join a gate pad to the strip at xs beside it (m1), side l: the pad is right of the strip, r:
 # left of it. stop: the strip's top; ptop: the pad's top. The riser keeps 0.19 um from the
@@ -179,8 +204,9 @@ proc mos {type x y w l strips gates tie below above} {
 
 # ------------------------------------------------------------------ floorplan (um)
 set XP 62.0                 ;# centre of the pass rows and of the clamp row
-set YP0 129.22              ;# centre of pass row 0; rows abut their n-wells at 20.62 um
-set YC 115.6                ;# clamp row centre, its n-well abuts pass row 0
+set YP0 131.6               ;# centre of pass row 0
+set DP 23.0                 ;# row pitch: VOUT strap between rows, n-wells 2.38 apart
+set YC 115.6                ;# clamp row centre
 set XM 10.0                 ;# mirror M3/M4, beside pass row 0
 set XO 13.0                 ;# ota column: input pair and tail
 set YPAIR 42.0
@@ -189,29 +215,40 @@ set XCT 47.0; set YCT 77.0  ;# clamp capacitor CT
 set XR 230.0; set YR 74.0   ;# Rz
 set CCX {130.0 183.0 236.0} ;# Cc unit centres
 set CCY {152.0 204.0 256.0}
-set TOP 281.2; set RIGHT 261.93
+# Cc bottom plates end at y 281.2 and x 261.93: 1.2 um halo (capm.2b) to the edges
+set TOP 282.5; set RIGHT 263.2
+set PLT 281.2; set PLR 261.93
+set XFB 26.5                ;# FB's vertical run, between the VIN trunk and the pass rows
 # The transient gate drive's region (drawn in section 7).
 set GD {64.0 6.0 218.0 107.0}
 
 # ------------------------------------------------------------------ 1. pass array
 # 204 fingers of the 18/1 unit, as 4 rows of 51 (one generated row each, shared diffusion,
 # one device a finger). Even strips VIN (source), odd strips VOUT (drain). Per row: VIN strap
-# (m2, upper half), VOUT strap (m2, lower half), m1 gate bar over the top gate pads, tied to
-# the m3 gate spine at x = XP. The guard ring (n-tap, VIN) is tied on its left side.
+# (m2, upper half), m1 gate bar over the top gate pads, tied to the m3 gate spine at x = XP.
+# The VOUT strips drop in m1 past the ring to a VOUT strap (m2) below the row, off the
+# active area, so no VOUT metal lies over the fingers' gates (design review L3).
+# The guard ring (n-tap, VIN) is tied on its left side.
 set pnf 51
 for {set r 0} {$r < 4} {incr r} {
-    set y [expr {$YP0 + 20.62*$r}]
+    set y [expr {$YP0 + $DP*$r}]
     dev pfet_g5v0d10v5 $XP $y w 18 l 1 nf $pnf m 1 guard 1 topc 1 botc 0 viagl 80
-    # VIN strap and vias on even strips, the ring's left side, and into the VIN trunk
+    # VIN strap: 0.25 mA a row. EM at 125 C (kit tech LEF x0.5): m2 8 um 11 mA,
+    # via2 192 cuts 46 mA, via1 23 cuts a strip 3.3 mA (10 uA)
     R metal2 17.0 [expr {$y+0.6}] [expr {$XP+[sx $pnf 1 50]+0.4}] [expr {$y+8.6}]
     stripvias $XP $pnf 1 [range 0 50 2] [expr {$y+0.9}] [expr {$y+8.3}]
     set xr [expr {$XP - 34.04 + 0.475}]
     V via1 [expr {$xr-0.13}] [expr {$y+1.0}] [expr {$xr+0.13}] [expr {$y+7.5}]
     V via2 17.5 [expr {$y+1.5}] 22.5 [expr {$y+8.0}]
-    # VOUT strap and vias on odd strips, into the VOUT trunk
-    R metal2 [expr {$XP+[sx $pnf 1 1]-0.4}] [expr {$y-9.0}] 103.0 [expr {$y-0.6}]
-    stripvias $XP $pnf 1 [range 1 51 2] [expr {$y-8.7}] [expr {$y-0.9}]
-    V via2 97.5 [expr {$y-8.5}] 102.5 [expr {$y-1.0}]
+    # VOUT stubs and strap: 0.25 mA a row. EM at 125 C: stub m1 0.23 um 0.32 mA and via1
+    # 4 cuts 0.58 mA (10 uA each); strap m2 2.3 um 3.2 mA; via2 60 cuts 14 mA
+    foreach k [range 1 51 2] {
+        set x [expr {$XP + [sx $pnf 1 $k]}]
+        R metal1 [expr {$x-0.115}] [expr {$y-12.6}] [expr {$x+0.115}] [expr {$y-9.13}]
+        V via1 [expr {$x-0.13}] [expr {$y-12.5}] [expr {$x+0.13}] [expr {$y-11.0}]
+    }
+    R metal2 [expr {$XP+[sx $pnf 1 1]-0.4}] [expr {$y-12.9}] 103.0 [expr {$y-10.6}]
+    V via2 97.5 [expr {$y-12.7}] 102.5 [expr {$y-10.8}]
     # gate bar over all 51 pads, widened under the spine, via1 and via2 into the spine
     R metal1 [expr {$XP+[gx $pnf 1 1]-0.48}] [expr {$y+9.025}] [expr {$XP+[gx $pnf 1 $pnf]+0.48}] [expr {$y+9.255}]
     R metal1 [expr {$XP-2.0}] [expr {$y+9.025}] [expr {$XP+2.0}] [expr {$y+9.6}]
@@ -219,40 +256,30 @@ for {set r 0} {$r < 4} {incr r} {
     R metal2 [expr {$XP-1.7}] [expr {$y+9.0}] [expr {$XP+1.7}] [expr {$y+9.6}]
     V via2 [expr {$XP+0.3}] [expr {$y+9.1}] [expr {$XP+1.3}] [expr {$y+9.5}]
 }
-# trunks (m3): VIN on the left, up to the top edge; VOUT on the right, into the Cc plate
+set YPT [expr {$YP0 + 3*$DP}]
+# VIN trunk (m3, left, to the top edge): 1 mA; EM at 125 C 6 um, 20 mA
 R metal3 17.0 113.5 23.0 $TOP
-R metal3 97.0 119.5 105.0 202.0
-# gate spine (m3), from the GATE bus over every row
-R metal3 [expr {$XP-1.0}] 109.0 [expr {$XP+2.0}] [expr {$YP0+3*20.62+9.7}]
+# VOUT trunk (m3, right, into the Cc plate) and port (m4): 1 mA; EM at 125 C m3 8 um 27 mA,
+# via3 120 cuts 29 mA, m4 4 um 14 mA
+R metal3 97.0 118.5 105.0 [expr {$YPT+14.0}]
+V via3 97.5 [expr {$YPT+8.5}] 101.5 [expr {$YPT+13.5}]
+R metal4 97.5 [expr {$YPT+8.4}] 101.5 $TOP
+# gate spine (m3, 1.2 um: narrow where it crosses the VOUT straps)
+R metal3 [expr {$XP+0.2}] 109.0 [expr {$XP+1.4}] [expr {$YPT+9.7}]
 
 # ------------------------------------------------------------------ 2. mirror M3/M4
 # The pass unit (18/1), in the pass fingers' orientation, beside pass row 0. One row of six
 # fingers, interdigitated and common-centroid: dummy | M3A | M4A | M4B | M3B | dummy, strips
-# D1 D1 VIN OUT VIN D1 D1. Every gate is D1 (M3 is the diode, M4 its copy), so one gate bar
-# joins all six pads to the D1 strap, and each end dummy has gate, drain and source on D1.
-set y $YP0
-set mnf 6
-dev pfet_g5v0d10v5 $XM $y w 18 l 1 nf $mnf m 1 guard 1 topc 1 botc 0 viagr 80
-# D1 strap (upper) on strips 0 1 5 6, out to the D1 line (m3, x 2..3.5)
-R metal2 2.0 [expr {$y+4.0}] [expr {$XM+[sx $mnf 1 6]+0.4}] [expr {$y+8.6}]
-stripvias $XM $mnf 1 {0 1 5 6} [expr {$y+4.3}] [expr {$y+8.3}]
-V via2 2.2 [expr {$y+4.4}] 3.3 [expr {$y+8.2}]
-# gate bar over the six pads, tied to the D1 strap
-R metal1 [expr {$XM+[gx $mnf 1 1]-0.48}] [expr {$y+9.025}] [expr {$XM+[gx $mnf 1 $mnf]+0.48}] [expr {$y+9.255}]
-R metal1 [expr {$XM-0.6}] [expr {$y+9.025}] [expr {$XM+0.6}] [expr {$y+9.55}]
-V via1 [expr {$XM-0.4}] [expr {$y+9.15}] [expr {$XM+0.4}] [expr {$y+9.41}]
-R metal2 [expr {$XM-0.5}] [expr {$y+8.0}] [expr {$XM+0.5}] [expr {$y+9.5}]
-# VIN strap (middle) on strips 2 4 and the ring's right side, out to the VIN trunk
-R metal2 [expr {$XM+[sx $mnf 1 2]-0.4}] [expr {$y-2.3}] 23.0 [expr {$y+3.5}]
-stripvias $XM $mnf 1 {2 4} [expr {$y-2.0}] [expr {$y+3.2}]
-set xr [expr {$XM + [sx $mnf 1 $mnf] + 0.67}]
-V via1 [expr {$xr-0.13}] [expr {$y-2.0}] [expr {$xr+0.13}] [expr {$y+3.2}]
-V via2 17.5 [expr {$y-2.0}] 22.5 [expr {$y+3.0}]
-# OUT strap (lower) on strip 3, down the OUT line (m3 over the row's centre) to the GATE bus
-R metal2 [expr {$XM-0.4}] [expr {$y-9.0}] [expr {$XM+0.4}] [expr {$y-2.8}]
-stripvias $XM $mnf 1 {3} [expr {$y-8.7}] [expr {$y-3.1}]
-V via2 [expr {$XM-0.3}] [expr {$y-8.8}] [expr {$XM+0.3}] [expr {$y-3.0}]
-R metal3 [expr {$XM-0.8}] 109.0 [expr {$XM+0.8}] [expr {$y-2.9}]
+# D1 D1 VIN OUT VIN D1 D1. Every gate is D1 (M3 is the diode, M4 its copy): one gate bar over
+# the six pads, joined at both ends to the outer strips, so each end dummy has gate, drain and
+# source on D1. Every strip drops to a track below the ring: no metal over any gate (L1).
+set yD [expr {$YP0-10.8}]; set yV [expr {$YP0-11.6}]; set yO [expr {$YP0-12.4}]
+mos pfet $XM $YP0 18 1 {D1 D1 VIN OUT VIN D1 D1} {D1< D1 D1 D1 D1 D1>} r \
+    [list D1 $yD VIN $yV OUT $yO] {}
+H $yD 2.0 6.2; Vc via2 2.75 $yD                      ;# D1 west to the D1 line
+H $yV 14.3 20.5; Vc via2 20.0 $yV                    ;# VIN east to the VIN trunk
+Vc via2 $XM $yO                                      ;# OUT down to the GATE bus
+R metal3 [expr {$XM-0.8}] 109.0 [expr {$XM+0.8}] [expr {$yO+0.3}]
 
 # ------------------------------------------------------------------ 3. start-up clamp row
 # MCL (50 fingers of 4/1) in one row under the pass array, all gates BST; odd strips GATE,
@@ -286,47 +313,46 @@ R metal4 33.0 [expr {$YCT+8.0}] 36.5 [expr {$y+2.8}]
 
 # ------------------------------------------------------------------ 4. ota: input pair, tail
 # Input pair M1/M2 (nfet 20/2 each, drawn as two 10/2 fingers) common-centroid in one row:
-# dummy | M1a | M2a | M2b | M1b | dummy (ABBA), strips D1 D1 TAIL OUT TAIL D1 D1.
-# M2's gates (VREF) by an m1 bar, M1's (FB) by an m2 bar. Each dummy's gate is joined to its
-# outer strip (D1), so gate, drain and source are one net.
+# dummy | M1a | M2a | M2b | M1b | dummy (ABBA), strips D1 D1 TAIL OUT TAIL D1 D1. Strips drop to
+# tracks below the ring; gate pads above it: no metal over any gate (L1). Each dummy's gate is
+# joined to its outer strip (D1), so gate, drain and source are one net.
 set y $YPAIR
 set nnf 6
-dev nfet_g5v0d10v5 $XO $y w 10 l 2 nf $nnf m 1 guard 1 topc 1 botc 0 viagb 80
-dummyjoin $XO $y $nnf 2 -1 4.845 5.005
-dummyjoin $XO $y $nnf 2 1 4.845 5.005
-# D1 strap (upper) on strips 0 1 5 6, left to the D1 line
-R metal2 2.0 [expr {$y+2.0}] [expr {$XO+[sx $nnf 2 6]+0.4}] [expr {$y+4.6}]
-stripvias $XO $nnf 2 {0 1 5 6} [expr {$y+2.3}] [expr {$y+4.3}]
-V via2 2.2 [expr {$y+2.2}] 3.3 [expr {$y+4.4}]
-R metal3 2.0 [expr {$y+2.0}] 3.5 [expr {$YP0+8.4}]
-# OUT strap (middle) on strip 3, right to the OUT line (m3, x 23..25) up to the GATE bus
-R metal2 [expr {$XO+[sx $nnf 2 3]-0.4}] [expr {$y-1.2}] 25.0 [expr {$y+1.5}]
-stripvias $XO $nnf 2 {3} [expr {$y-0.9}] [expr {$y+1.2}]
-V via2 23.2 [expr {$y-1.0}] 24.8 [expr {$y+1.3}]
-R metal3 23.0 [expr {$y-1.2}] 25.0 112.0
-# TAIL strap (lower) on strips 2 4, right and down to the tail
-R metal2 [expr {$XO+[sx $nnf 2 2]-0.4}] [expr {$y-4.95}] 22.0 [expr {$y-1.6}]
-stripvias $XO $nnf 2 {2 4} [expr {$y-4.7}] [expr {$y-1.9}]
-R metal2 21.0 [expr {$YTAIL+0.5}] 22.0 [expr {$y-1.6}]
-# VREF: M2's pads 3 4 by an m1 bar, up over the ring, m2 to the left edge
-R metal1 [expr {$XO+[gx $nnf 2 3]-0.98}] [expr {$y+5.005}] [expr {$XO+[gx $nnf 2 4]+0.98}] [expr {$y+5.235}]
-R metal1 [expr {$XO-0.5}] [expr {$y+5.0}] [expr {$XO+0.5}] [expr {$y+7.0}]
-V via1 [expr {$XO-0.4}] [expr {$y+6.5}] [expr {$XO+0.4}] [expr {$y+6.9}]
-R metal2 0.0 [expr {$y+6.4}] [expr {$XO+0.5}] [expr {$y+7.0}]
-# FB: M1's pads 2 5, each widened for a via1, joined by an m2 bar, to the left edge
+mos nfet $XO $y 10 2 {D1 D1 TAIL OUT TAIL D1 D1} {D1< FB VREF VREF FB D1>} l \
+    {OUT 35.2 D1 34.4 TAIL 33.6} {}
+# ring (VSS): left side, via1 and via2 onto the VSS leg (m3)
+R metal3 4.0 0.0 5.0 [expr {$y+7.9}]
+V via1 5.33 [expr {$y-4.0}] 5.59 [expr {$y+4.0}]
+R metal2 3.94 [expr {$y-4.06}] 5.65 [expr {$y+4.06}]
+V via2 4.2 [expr {$y-3.5}] 4.8 [expr {$y+3.5}]
+# D1 west to the D1 line (m3), TAIL east to the tail, OUT east to the OUT line (m3)
+H 34.4 2.0 6.2; Vc via2 2.75 34.4
+R metal3 2.0 34.14 3.5 [expr {$YP0-10.5}]
+H 33.6 15.0 22.0
+R metal2 21.0 [expr {$YTAIL+0.5}] 22.0 33.8
+H 35.2 12.8 31.5; Vc via2 31.0 35.2
+R metal3 30.5 34.94 31.5 112.0
+# VREF: M2's pads 3 4 (one bar), a narrow m1 riser, m2 west to the left edge, 3 um above FB
+R metal1 [expr {$XO-0.15}] [expr {$y+5.005}] [expr {$XO+0.15}] [expr {$y+10.06}]
+V via1 [expr {$XO-0.13}] [expr {$y+9.5}] [expr {$XO+0.13}] [expr {$y+9.9}]
+R metal2 0.0 [expr {$y+9.4}] [expr {$XO+0.19}] [expr {$y+10.0}]
+# FB: M1's pads 2 5, widened for a via1, joined by an m2 bar above the VREF bar
 foreach j {2 5} {
     set x [expr {$XO+[gx $nnf 2 $j]}]
     R metal1 [expr {$x-0.98}] [expr {$y+5.005}] [expr {$x+0.98}] [expr {$y+5.55}]
-    V via1 [expr {$x-0.3}] [expr {$y+5.1}] [expr {$x+0.3}] [expr {$y+5.36}]
+    R metal1 [expr {$x-0.3}] [expr {$y+5.005}] [expr {$x+0.3}] [expr {$y+6.4}]
+    V via1 [expr {$x-0.2}] [expr {$y+5.9}] [expr {$x+0.2}] [expr {$y+6.3}]
 }
-R metal2 0.0 [expr {$y+5.0}] [expr {$XO+[gx $nnf 2 5]+0.4}] [expr {$y+5.6}]
-# ring (VSS): via1 on its bottom side, up to m3 and down to the VSS bus
-V via1 [expr {$XO-5.0}] [expr {$y-5.94}] [expr {$XO+5.0}] [expr {$y-5.68}]
-R metal2 4.8 [expr {$y-6.2}] [expr {$XO+5.0}] [expr {$y-5.5}]
-V via2 5.0 [expr {$y-6.1}] 6.0 [expr {$y-5.6}]
-R metal3 4.8 0.0 6.2 [expr {$y-5.5}]
+R metal2 [expr {$XO+[gx $nnf 2 2]-0.4}] [expr {$y+5.8}] [expr {$XFB+0.25}] [expr {$y+6.4}]
+Vc via2 $XFB [expr {$y+6.1}]; Vc via3 $XFB [expr {$y+6.1}]
+# VSS shield (m2) between the FB bar and VREF, from the VSS leg to FB's left shield
+R metal2 3.94 [expr {$y+7.4}] [expr {$XFB-1.05}] [expr {$y+7.9}]
+V via2 4.2 [expr {$y+7.45}] 4.8 [expr {$y+7.85}]
+Vc via2 [expr {$XFB-1.3}] [expr {$y+7.65}]; Vc via3 [expr {$XFB-1.3}] [expr {$y+7.65}]
 
-# Tail M5A-H (nfet 10/2 x 8): dummy | M5 x 8 | dummy, strips VSS VSS TAIL VSS ... TAIL VSS VSS.
+# Tail M5A-H (nfet 10/2 x 8): dummy | M5A | M5C .. M5H | M5B | dummy, strips VSS VSS TAIL TS
+# TAIL TS TAIL TS TAIL VSS VSS: M5A and M5B (outer, sources VSS) keep the sleep tail; M5C-H
+# (sources TS) switch off through MTS.
 set y $YTAIL
 set tnf 10
 dev nfet_g5v0d10v5 $XO $y w 10 l 2 nf $tnf m 1 guard 1 topc 1 botc 0 viagb 80
@@ -335,12 +361,19 @@ dummytie $XO $y $tnf 2 $tnf 5.235 5.725
 # TAIL strap (upper) on strips 2 4 6 8, joined to the pair's TAIL line
 R metal2 [expr {$XO+[sx $tnf 2 2]-0.4}] [expr {$y+0.5}] 22.0 [expr {$y+4.6}]
 stripvias $XO $tnf 2 {2 4 6 8} [expr {$y+0.8}] [expr {$y+4.3}]
-# VSS strap (lower) on strips 0 1 3 5 7 9 10 and the ring's bottom side, down to the VSS bus
-R metal2 [expr {$XO+[sx $tnf 2 0]-0.4}] [expr {$y-6.2}] [expr {$XO+[sx $tnf 2 $tnf]+0.4}] [expr {$y-0.5}]
-stripvias $XO $tnf 2 {0 1 3 5 7 9 10} [expr {$y-4.7}] [expr {$y-0.8}]
+# TS strap (lower) on strips 3 5 7, east to MTS
+R metal2 [expr {$XO+[sx $tnf 2 3]-0.4}] [expr {$y-4.6}] 27.6 [expr {$y-0.6}]
+stripvias $XO $tnf 2 {3 5 7} [expr {$y-4.3}] [expr {$y-0.9}]
+# VSS strips 0 1 9 10 into the ring's bottom side (m1), via1, m2, via2, m3 to the VSS bus
+R metal1 [expr {$XO-11.565}] [expr {$y-5.925}] [expr {$XO+11.565}] [expr {$y-5.695}]
+foreach k {0 1 9 10} {
+    set x [expr {$XO+[sx $tnf 2 $k]}]
+    R metal1 [expr {$x-0.115}] [expr {$y-5.8}] [expr {$x+0.115}] [expr {$y-5.1}]
+}
 V via1 [expr {$XO-5.0}] [expr {$y-5.94}] [expr {$XO+5.0}] [expr {$y-5.68}]
-V via2 [expr {$XO-4.5}] [expr {$y-4.5}] [expr {$XO+4.5}] [expr {$y-1.0}]
-R metal3 [expr {$XO-5.0}] 0.0 [expr {$XO+5.0}] [expr {$y-0.5}]
+R metal2 [expr {$XO-5.2}] [expr {$y-6.2}] 29.1 [expr {$y-5.5}]
+V via2 [expr {$XO-4.5}] [expr {$y-6.1}] [expr {$XO+4.5}] [expr {$y-5.6}]
+R metal3 [expr {$XO-5.0}] 0.0 [expr {$XO+5.0}] [expr {$y-5.5}]
 # NBIAS: gate bar over pads 2..9, via1, m2 to the left edge; via2 and m3 east to the drive
 R metal1 [expr {$XO+[gx $tnf 2 2]-0.98}] [expr {$y+5.005}] [expr {$XO+[gx $tnf 2 9]+0.98}] [expr {$y+5.55}]
 V via1 [expr {$XO-1.0}] [expr {$y+5.1}] [expr {$XO+1.0}] [expr {$y+5.36}]
@@ -349,14 +382,27 @@ Vc via2 14.5 [expr {$y+5.3}]
 R metal3 14.0 [expr {$y+5.0}] 28.3 [expr {$y+5.6}]
 Vc via3 27.9 [expr {$y+5.2}]
 
+# MTS (nfet 10/1) at the tail's end: strips TS VSS, gate SLPN
+set XTS 28.0
+dev nfet_g5v0d10v5 $XTS $y w 10 l 1 nf 1 m 1 guard 1 topc 1 botc 0 viagb 80
+stripvias $XTS 1 1 {0} [expr {$y-4.3}] [expr {$y-0.9}]
+R metal1 [expr {$XTS+0.53}] [expr {$y-5.8}] [expr {$XTS+0.76}] [expr {$y-5.1}]
+V via1 [expr {$XTS-1.0}] [expr {$y-5.94}] [expr {$XTS+1.0}] [expr {$y-5.68}]
+# SLPN: pad up, m2 east, down and west under the tail to the left edge
+R metal1 [expr {$XTS-0.4}] [expr {$y+5.005}] [expr {$XTS+0.4}] [expr {$y+6.5}]
+V via1 [expr {$XTS-0.3}] [expr {$y+5.9}] [expr {$XTS+0.3}] [expr {$y+6.3}]
+R metal2 [expr {$XTS-0.36}] [expr {$y+5.8}] 30.85 [expr {$y+6.4}]
+R metal2 30.35 10.4 30.85 [expr {$y+6.4}]
+R metal2 0.0 10.4 30.85 11.0
+
 # ------------------------------------------------------------------ 5. Cc and Rz
 # Cc: nine 50 x 50 um cap_mim_m3_1 units, 3 x 3. Bottom plates (m3) = VOUT, one sheet with
 # the gaps filled; top plates (m4) = RZM, joined down each column and along the bottom.
 foreach cx $CCX {
     foreach cy $CCY { dev cap_mim_m3_1 $cx $cy w 50 l 50 }
 }
-foreach cx [lrange $CCX 0 1] { R metal3 [expr {$cx+25.5}] 126.8 [expr {$cx+27.5}] $TOP }
-foreach cy [lrange $CCY 0 1] { R metal3 104.07 [expr {$cy+24.8}] $RIGHT [expr {$cy+27.2}] }
+foreach cx [lrange $CCX 0 1] { R metal3 [expr {$cx+25.5}] 126.8 [expr {$cx+27.5}] $PLT }
+foreach cy [lrange $CCY 0 1] { R metal3 104.07 [expr {$cy+24.8}] $PLR [expr {$cy+27.2}] }
 foreach cx $CCX {
     foreach cy [lrange $CCY 0 1] {
         R metal4 [expr {$cx-20.0}] [expr {$cy+24.5}] [expr {$cx+18.0}] [expr {$cy+52.0-24.5}]
@@ -387,20 +433,26 @@ V via2 [expr {$XR-2.9}] 0.8 [expr {$XR-2.1}] 3.2
 
 # ------------------------------------------------------------------ 6. clamp capacitor CT
 # CT: 22 x 22 um cap_mim_m3_1, top plate (m4) BST, bottom plate (m3) VSS, down to the bus.
+# The plate's m3 stops 1.3 um above the bus (capm.2b) and meets it through m2.
 dev cap_mim_m3_1 $XCT $YCT w 22 l 22
-R metal3 36.0 0.0 58.0 [expr {$YCT-11.0}]
+R metal3 36.0 5.3 58.0 [expr {$YCT-11.0}]
+R metal2 36.0 0.8 58.0 7.3
+V via2 36.5 5.6 57.5 7.0
+V via2 36.5 1.0 57.5 3.4
 
 # ------------------------------------------------------------------ 7. transient gate drive
 # All g5v0d10v5, L = 2 um unless said. Rows of one generated device each (see mos above), with
 # m2 tracks under (strips) and over (gates) each row; nets between rows run as m3 columns.
 #
-#   row P1 (y 101): MLK (18/1 x 2, y 92.5) | MRP MRQ | MRPFO MRPF | MPF | MPFO MPFV x 9 | MPU MRPU
+#   row P1 (y 101): MLK (18/1 x 2, y 92.5) | MRP | MRPFO MRPF | MPF | MPFO MPFV x 9 | MPU MRPU
 #   row P2 (y 91):  push and replica outputs, common-centroid pairs with end dummies:
 #                   MPOG, MPOR x 9 (gates PU) and MRPO x 10 (gates PUR), 1/2 fingers
 #   row N1 (y 82):  MNF MRNF | pull and replica outputs, the same pattern: MNOR x 9 (gates NF)
 #                   and MRNOO x 9 (gates NFR)
 #   row N2 (y 46):  MRCG MRNS MRNO | MCG MNS MNO | MNOV x 11 (4/2), under CSL (50 x 50 MIM)
 #   row N3 (y 22):  MRN (2/2) | MRB1 and MRB2 (30/2 each, 3 fingers of 10/2 each)
+#   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) | MRNQ (1.3/2) |
+#                   MRQ x 4 and MRPQ (1/2, one diffusion: MRQ's 4/2 by finger count)
 #
 # The output rows (P2, N1) put each output unit (the gate's and RZM's) beside a replica unit
 # (D1's) in one diffusion, in the order P R R P P R R ... : in P2 both sets (10 and 10) have
@@ -411,14 +463,14 @@ set YP1 101.0; set YP2 91.0; set YN1 82.0; set YN2 46.0; set YN3 22.0
 # Cells 2.2 um apart (HV n-well spacing 2.0 um); their strips fix the columns' x below.
 set X1 76.7; set X5 85.8; set X6 93.8; set X4 110.9; set X3 134.0
 mos pfet 68.6 92.5 18 1 {VIN BST VIN} {PR PR} l {VIN 81.9 BST 81.1} {}              ;# MLK
-mos pfet $X1 $YP1 1 2 {PR VIN VB} {PR< PR} r {VIN 97.9 PR 97.1 VB 96.3} {}            ;# MRP MRQ
+mos pfet [expr {$X1-1.145}] $YP1 1 2 {PR VIN} {PR<} r {VIN 97.9 PR 97.1} {}          ;# MRP
 mos pfet $X5 $YP1 1 2 {NFR VIN PFR} {PFR PFR>} l {VIN 97.9 NFR 97.1 PFR 96.3} {}      ;# MRPFO MRPF
 mos pfet $X6 $YP1 1 2 {PF VIN} {PF<} l {VIN 97.9 PF 97.1} {}                           ;# MPF
 mos pfet $X4 $YP1 1 2 {NF VIN VOUT VIN VOUT VIN VOUT VIN VOUT VIN VOUT} \
     {PF PF PF PF PF PF PF PF PF PF} r {VIN 97.9 NF 97.1 VOUT 96.3} {}                  ;# MPFO MPFV
 mos pfet $X3 $YP1 1 2 {PU VIN PUR} {PU< PUR>} l {VIN 97.9 PU 95.5 PUR 94.7} {}         ;# MPU MRPU
 # MLK's gates and MRP's pads (PR) at one level: one m1 bar; MPF's pad and MPFV's (PF) likewise
-R metal1 [expr {68.6+[gx 2 1 1]-0.48}] [expr {$YP1+0.525}] [expr {$X1+[gx 2 2 2]+0.98}] [expr {$YP1+0.755}]
+R metal1 [expr {68.6+[gx 2 1 1]-0.48}] [expr {$YP1+0.525}] [expr {$X1-1.145+0.98}] [expr {$YP1+0.755}]
 R metal1 [expr {$X6-0.98}] [expr {$YP1+0.525}] [expr {$X4+[gx 10 2 1]}] [expr {$YP1+0.755}]
 set xPR [expr {$X1-2.29}]; set xVB [expr {$X1+2.29}]; set xNFR [expr {$X5-2.29}]
 set xPFR [expr {$X5+2.29}]; set xPF [expr {$X6-1.145}]; set xNF [expr {$X4-11.45}]
@@ -446,6 +498,14 @@ R metal1 [expr {181.805+[gx 3 2 3]}] [expr {$YN2+2.005}] [expr {201.335+[gx 11 2
 mos nfet 84.0 $YN3 10 2 {VB RB VB RB VSS RB VSS} {VB< VB VB RB RB RB<} l \
     {VSS 15.4 VB 14.6 RB 13.8} {}                                                       ;# MRB1 MRB2
 mos nfet 69.0 $YN3 2 2 {PR VSS} {NBIAS} l {VSS 19.4 PR 18.6} {NBIAS 24.8}              ;# MRN
+# row N4: tracks under it VSS 15.4, VB 14.6, SL2 13.8, PR 13.0, PQ 12.2, VIN 11.4; over it
+# NBIAS 24.8, SLP 25.6. MRQ's n-well 2.4 um from the NMOS rings.
+set YN4 19.5
+mos nfet 113.0 $YN4 2 1 {VSS SL2} {SLP} l {VSS 15.4 SL2 13.8} {SLP 25.6}              ;# MSWL
+mos nfet 118.6 $YN4 7 2 {SL2 PR SL2} {NBIAS NBIAS} l {SL2 13.8 PR 13.0 VSS 15.4} {NBIAS 24.8} ;# MRNL
+mos nfet 124.7 $YN4 1.3 2 {PQ VSS} {NBIAS} r {VSS 15.4 PQ 12.2} {NBIAS 24.8}          ;# MRNQ
+mos pfet 136.1 $YN4 1 2 {VIN VB VIN VB VIN PQ} {PQ PQ PQ PQ PQ>} r \
+    {VIN 11.4 VB 14.6 PQ 12.2} {}                                                       ;# MRQ x 4, MRPQ
 # CSL: one 50 x 50 um MIM, top plate (m4) SL, bottom plate (m3) VIN, up into the VIN bus
 dev cap_mim_m3_1 192.0 79.5 w 50 l 50
 R metal3 167.5 104.5 215.5 106.2
@@ -477,16 +537,23 @@ H 40.8 [expr {$xPFR-0.26}] 168.2;  col $xPFR 40.8 96.3 {40.8 96.3}      ;# PFR
 H 39.2 [expr {$xPF-0.26}] 178.6;   col $xPF 39.2 97.1 {39.2 97.1}       ;# PF
 H 38.4 161.75 185.4; col 162.0 38.4 95.5 {38.4 95.5}                   ;# PU
 H 40.0 162.95 175.1; col 163.2 40.0 94.7 {40.0 94.7}                   ;# PUR
-H 50.5 [expr {$xVB-0.26}] 179.7;   col $xVB 14.6 96.3 {14.6 50.5 96.3}  ;# VB
-H 18.6 67.7 [expr {$xPR+0.26}];    col $xPR 18.6 97.1 {18.6 97.1}       ;# PR
+H 50.5 [expr {$xVB-0.26}] 179.7;   col $xVB 14.6 50.5 {14.6 50.5}       ;# VB
+H 18.6 67.7 [expr {$xPR+0.26}];    col $xPR 13.0 97.1 {13.0 18.6 97.1}  ;# PR
+H 15.4 106.5 126.7; H 14.6 81.5 137.45; H 13.8 113.45 121.1            ;# VSS, VB, SL2 of row N4
+H 13.0 [expr {$xPR-0.26}] 118.8; H 12.2 123.35 142.0                   ;# PR, PQ of row N4
+H 11.4 130.18 144.75; col 144.5 11.4 97.9 {11.4 97.9}                  ;# VIN of MRQ, MRPQ
+H 24.8 118.4 124.9; Vc via2 121.7 24.8; Vc via3 121.7 24.8             ;# NBIAS of row N4
+H 25.6 110.25 113.2; col 110.5 8.7 25.6 {8.7 25.6}                     ;# SLP of MSWL
+R metal2 0.0 8.4 110.75 9.0                                           ;# SLP west to the left edge
 col 68.5 2.0 19.4 {19.4}                                               ;# VSS of MRN
 col 176.6 2.0 42.4 {42.4}                                              ;# VSS of row N2
 # VOUT: from the VOUT trunk down in m4, onto MPFV's track (row P1) and MNOV's (row N2)
 Vc via3 104.6 120.1; R metal4 104.1 36.5 105.1 120.4
 Vc via3 104.6 96.3; Vc via2 104.6 96.3
 R metal4 104.1 36.5 201.8 37.5; Vc via3 201.3 37.0; col 201.3 37.0 41.6 {41.6}
-# NBIAS from the tail (m4 east at y 25) down onto MRN's gate track; BST from MLK west onto CT
-R metal4 27.5 24.5 69.4 25.6; Vc via3 69.0 24.8; Vc via2 69.0 24.8
+# NBIAS from the tail (m4 east at y 25) down onto the gate tracks of MRN and row N4; BST from
+# MLK west onto CT
+R metal4 27.5 24.5 122.0 25.6; Vc via3 69.0 24.8; Vc via2 69.0 24.8
 # (a MIM cell's m4 strip on its right side is its bottom plate: BST passes over CT to the line)
 H 81.1 64.7 68.8; Vc via2 65.0 81.1; Vc via3 65.0 81.1; R metal4 33.0 89.5 65.3 90.5; R metal4 64.7 80.8 65.3 90.5
 
@@ -497,14 +564,27 @@ R metal2 17.0 108.5 226.0 112.5               ;# VIN bus, down from the VIN trun
 R metal2 17.0 108.5 23.0 117.5
 V via2 17.5 113.8 22.5 116.0
 R metal3 0.0 0.0 $RIGHT 4.0                   ;# VSS bus
+
+# FB (m4, 0.5 um) from the pair to the top edge beside the VOUT port, where the divider and
+# the tap tree sit; VSS shields (m4) 0.8 um either side, the left one down to the VSS bus.
+set fb [list $XFB [expr {$YPAIR+6.1}] $XFB 216.0 88.75 216.0 88.75 [expr {$TOP-0.25}]]
+set sh [list $XFB 45.2 $XFB 216.0 88.75 216.0 88.75 [expr {$TOP-1.0}]]
+wire metal4 0.5 $fb
+wire metal4 0.5 [offset $sh 1.3]
+wire metal4 0.5 [offset $sh -1.3]
+R metal4 [expr {$XFB-1.55}] 44.95 [expr {$XFB+1.55}] 45.45
+R metal4 [expr {$XFB-1.55}] 1.0 [expr {$XFB-1.05}] 45.45; Vc via3 [expr {$XFB-1.3}] 2.0
+
 # Ports, on metal in the top cell, in the order of .subckt core.
 set PORTS [list \
     VIN   metal3 17.0 [expr {$TOP-2.0}] 23.0 $TOP \
     VSS   metal3 0.0 0.0 4.0 4.0 \
     NBIAS metal2 0.0 [expr {$YTAIL+5.0}] 1.0 [expr {$YTAIL+5.6}] \
-    VREF  metal2 0.0 [expr {$YPAIR+6.4}] 1.0 [expr {$YPAIR+7.0}] \
-    FB    metal2 0.0 [expr {$YPAIR+5.0}] 1.0 [expr {$YPAIR+5.6}] \
-    VOUT  metal3 [expr {$RIGHT-1.0}] 200.0 $RIGHT 210.0]
+    SLP   metal2 0.0 8.4 1.0 9.0 \
+    SLPN  metal2 0.0 10.4 1.0 11.0 \
+    VREF  metal2 0.0 [expr {$YPAIR+9.4}] 1.0 [expr {$YPAIR+10.0}] \
+    FB    metal4 88.5 [expr {$TOP-1.0}] 89.0 $TOP \
+    VOUT  metal4 97.5 [expr {$TOP-2.0}] 101.5 $TOP]
 set i 0
 foreach {name layer x1 y1 x2 y2} $PORTS {
     incr i
