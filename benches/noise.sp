@@ -45,6 +45,7 @@ alter rt3 noisy=0
 alter rt2 noisy=0
 alter rt1 noisy=0
 alter rt0 noisy=0
+alter rslp noisy=0
 * 20 points a decade; summary 1: each source's contribution is kept (noise_dev.txt)
 noise v(VOUT) vin dec 20 10 1meg 1
 setplot noise1
