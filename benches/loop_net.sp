@@ -38,8 +38,11 @@ set wr_singlescale
 set wr_vecnames
 op
 let vop = v(VOUT)
-wrdata loop_op.dat vop vop
+* the mode at the operating point: SLP over VIN, 0 active, 1 sleep
+let mode = v(SLP) / v(VIN)
+wrdata loop_op.dat vop mode
 ac dec 40 1m 100meg
 * return ratio: the signal that comes back at FBT for a unit injection, sign-flipped
 let lg = -v(FBT)/v(FBO)
-wrdata loop.dat lgc
+wrdata loop.dat lg
+.endc

@@ -306,8 +306,20 @@ def _op_vout(name):
     return vop
 
 
-def loop(tab):
+def _op_mode(name, sleep):
+    """The operating point's mode (SLP / VIN in the op file): active near 0, sleep near 1."""
+    tab = _load(name, ["mode"], min_rows=1)
+    mode = float(m.column(tab, "mode")[0])
+    if (mode > 0.9) != sleep or 0.1 < mode < 0.9:
+        raise m.MeasureError("operating point in the %s mode (SLP/VIN %.3f), not the %s mode"
+                             % ("sleep" if mode > 0.5 else "active", mode,
+                                "sleep" if sleep else "active"))
+    return mode
+
+
+def loop(tab, sleep=False):
     vop = _op_vout("loop_op.dat")
+    _op_mode("loop_op.dat", sleep)
     f = m.column(tab, "frequency")
     lg = m.complex_column(tab, "lg")
     pm, ugf = m.phase_margin(f, lg)
@@ -466,6 +478,7 @@ BENCHES = {
     "dropout": (dropout, "dropout.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
     "offset": (offset, "offset.dat", ["time", "dv"]),
     "loop": (loop, "loop.dat", ["frequency", "lg"]),
+    "sleeploop": (lambda tab: loop(tab, sleep=True), "loop.dat", ["frequency", "lg"]),
     "psrr": (psrr, "psrr.dat", ["frequency", "h"]),
     "noise": (noise, "noise.dat", ["frequency", "onoise_spectrum"]),
     "sleep": (sleep, "sleep.dat", ["time", "v(vout)", "iin", "v(bor_n)"]),

@@ -9,7 +9,7 @@ rin vsup VIN 1
 .include benches/pins_code16.sp
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 .param sleep=1
-.param tsleep=1n
+.param sleep0=1
 * load, collapsing below ~0.2 V as VIN starts at 0
 vlset lset 0 pwl 0 10u 2m 10u {2m + 1u} 100u
 bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))

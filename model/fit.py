@@ -10,6 +10,10 @@ returns the parameters of one part of the model's equations:
   gate node     Y = G + jw Ct + jw Cc / (1 + jw Rz Cc)         fit_gate_admittance(f, y)
   gate drive    I = K jw / (1 + jw taud), one pole shared      fit_drive(f, {node: i})
   divider       k(c) = k16 - seg (c - 16)                      fit_divider(codes, k)
+  sleep         the first stage, divider and quiescent laws again,
+                from the block benches in sleep                fit_sleep(data, active)
+  flag          thresholds VREF / kt0 falling, VREF / kt3 rising; the state's time
+                constants from its edge delays; the VREF-present level   fit_flag(...)
 
 and the comparison of the model with the transistors (undershoot_err_pct). A fit raises
 FitError on missing, non-finite or too few points, and when its residual says the law does
@@ -288,6 +292,117 @@ def fit_divider(codes, k):
     return {"k16": float(icept), "seg": float(-slope), "max_dev": dev}
 
 
+# ---------------------------------------------------------------- sleep
+
+SLEEP_KEYS = ("stage_vd", "stage_i", "gate_vg", "gate_i", "gate_lo", "gate_hi", "q_i", "vin",
+              "idiv", "vout", "iflag")
+
+
+def fit_sleep(data: Mapping[str, object], active: Mapping[str, float]):
+    """The sleep fit: gm1s, ilims, ro1s, vsg1s, rdivs, iqs, rflags.
+
+    data (the block benches in sleep): stage_vd, stage_i (first stage against FB - VREF);
+    gate_vg, gate_i (its current into the forced gate at vd = 0), fitted over
+    gate_lo..gate_hi, and q_i (VIN's current less the pass current) on the same gate
+    voltages, read at the balance point VIN - vsg1s; vin; idiv (the string's current) and
+    iflag (the flag's) at VOUT vout. active: the active fit, the same names
+    without the s. A bench that did not sleep gives the active currents: the tail keeps 2 of
+    8 units at 1/8 of the bias, the bleeder is off, so the sleep figures must lie well below
+    the active ones (the first stage by 4x, iq and the divider by 2x), or the fit fails.
+    """
+    missing = [k for k in SLEEP_KEYS if k not in data]
+    if missing:
+        raise FitError(f"sleep fit: no {', '.join(missing)}")
+    scal = {}
+    for k in ("gate_lo", "gate_hi", "vin", "idiv", "vout", "iflag"):
+        try:
+            scal[k] = float(data[k])
+        except (TypeError, ValueError):
+            raise FitError(f"sleep fit: {k} = {data[k]!r} is not a number") from None
+        if not math.isfinite(scal[k]):
+            raise FitError(f"sleep fit: {k} is not finite")
+    for k in ("idiv", "vout", "iflag"):
+        if scal[k] <= 0:
+            raise FitError(f"sleep fit: {k} = {scal[k]:g} is not positive")
+    st = fit_first_stage(data["stage_vd"], data["stage_i"])
+    ro = fit_output_resistance(data["gate_vg"], data["gate_i"], scal["vin"], scal["gate_lo"],
+                               scal["gate_hi"])
+    vg, qi = _arrays(data["gate_vg"], data["q_i"])
+    order = np.argsort(vg)
+    vbal = scal["vin"] - ro["vsg1"]
+    if not vg[order][0] <= vbal <= vg[order][-1]:
+        raise FitError(f"sleep fit: the balance point {vbal:.3f} V lies outside the gate sweep")
+    iq = float(np.interp(vbal, vg[order], qi[order]))
+    if iq <= 0:
+        raise FitError(f"sleep fit: quiescent current {iq:g} A is not positive")
+    out = {"gm1s": st["gm1"], "ilims": st["ilim"], "ro1s": ro["ro1"], "vsg1s": ro["vsg1"],
+           "rdivs": scal["vout"] / scal["idiv"], "iqs": iq,
+           "rflags": scal["vout"] / scal["iflag"]}
+    for name, lo_by, sleep, act in (("ilim", 4, out["ilims"], active["ilim"]),
+                                    ("gm1", 4, out["gm1s"], active["gm1"]),
+                                    ("iq", 2, out["iqs"], active["iq"]),
+                                    ("divider current", 2, 1 / out["rdivs"], 1 / active["rdiv"])):
+        if not sleep * lo_by < act:
+            raise FitError(f"sleep fit: {name} {sleep:.4g} in sleep against {act:.4g} active, "
+                           f"not below 1/{lo_by} of it (did the bench sleep?)")
+    return out
+
+
+# ---------------------------------------------------------------- flag
+
+FLAG_WIDTH = 0.05       # the state's width at the output's trip, as in the model (f)
+
+
+def flag_tau(delay, level, rising, width=FLAG_WIDTH):
+    """The state's time constant that gives a BOR_N edge `delay` after a step of its input.
+
+    The model's law: s relaxes from 0 or 1 towards 1 or 0; BOR_N = f VOUT with
+    f = (1 + tanh((s - 1/2) / width)) / 2; the edge is read where f crosses `level` (a
+    share of VOUT, 0.7 rising and 0.3 falling for the benches' logic edges).
+    """
+    for v in (delay, level):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise FitError(f"flag: {v!r} is not a number")
+    if delay <= 0:
+        raise FitError(f"flag: edge delay {delay:g} s is not positive")
+    if not 0 < level < 1:
+        raise FitError(f"flag: level {level} outside 0..1")
+    s = 0.5 + width * math.atanh(2 * level - 1)
+    return delay / -math.log(1 - s if rising else s)
+
+
+def flag_thresholds(kt0, kt3, vref):
+    """(VOUT at the falling edge, at the rising edge): VREF / kt0, VREF / kt3."""
+    return vref / kt0, vref / kt3
+
+
+def fit_flag(kt0, kt3, t_fall, t_rise, vref_fall, vref_rise, vref=1.2,
+             lo=0.3, hi=0.7):
+    """The flag's parameters: kt0, kt3 (tap shares), tdg, tdr (state time constants from the
+    edge delays after a step of the taps across VREF, edges at lo and hi of VOUT) and vrok
+    (the VREF-present level: the mean of the VREF at which the flag fell and rose on a slow
+    VREF sweep). T0 must be the higher tap (kt0 > kt3), or the hysteresis turns round; vrok
+    must lie below the regulator's VREF, or the flag never rises.
+    """
+    vals = {"kt0": kt0, "kt3": kt3, "t_fall": t_fall, "t_rise": t_rise,
+            "vref_fall": vref_fall, "vref_rise": vref_rise}
+    for n, v in vals.items():
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise FitError(f"flag: {n} = {v!r} is not a number")
+    if not 0 < kt3 < kt0 < 1:
+        raise FitError(f"flag: tap shares kt0 {kt0:.5f}, kt3 {kt3:.5f}: T0 must be the higher "
+                       "(falling threshold below the rising one)")
+    for n in ("t_fall", "t_rise"):
+        if not 0 < vals[n] < 1e-3:
+            raise FitError(f"flag: {n} = {vals[n]:g} s outside 0..1 ms")
+    vrok = 0.5 * (vref_fall + vref_rise)
+    if not 0.5 < vrok < 0.98 * vref:
+        raise FitError(f"flag: VREF-present level {vrok:.3f} V outside 0.5..{0.98 * vref:.3f} V")
+    return {"kt0": float(kt0), "kt3": float(kt3),
+            "tdg": flag_tau(t_fall, lo, rising=False), "tdr": flag_tau(t_rise, hi, rising=True),
+            "vrok": float(vrok)}
+
+
 # ---------------------------------------------------------------- comparison
 
 def undershoot_err_pct(model_mv, transistor_mv):
@@ -307,7 +422,9 @@ def undershoot_err_pct(model_mv, transistor_mv):
 # The model's parameters, in the order of model/bunker_rail.va.
 PARAMS = ("gm1", "ilim", "ro1", "vsg1", "is", "vt0", "np", "sigma", "lambda",
           "rz", "cc", "cgs", "cgd", "cl", "k16", "seg", "rdiv", "vtrim", "vtw",
-          "kg", "kr", "ko", "taud", "iq")
+          "kg", "kr", "ko", "taud", "iq",
+          "gm1s", "ilims", "ro1s", "vsg1s", "rdivs", "iqs", "kgs", "krs", "kos", "tauds",
+          "rflag", "rflags", "kt0", "kt3", "tdg", "tdr", "vrok", "vrw", "vcw", "rbo")
 
 
 def model_card(params: Mapping[str, float], name: str = "brm") -> str:

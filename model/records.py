@@ -18,7 +18,8 @@ transistor benches run through `signoff sim`:
          the codes bench at tt and the same temperatures
 
 The model decks follow the benches' pin rules (VREF 1.20 V through 10 kohm, TRIM from
-sources at 0 or vlogic through 1 kohm, the load a current source, VIN through 1 ohm) and use
+sources at 0 or vlogic through 1 kohm, SLEEP low through 1 kohm, BOR_N loaded by 0.5 pF, the
+load a current source, VIN through 1 ohm) and use
 .op, .dc and .ac: the model has no zero-current state, so its operating point is the
 regulating one (checked: VOUT within 5% of 1.80 V at every point). Every deck has its own
 folder under OUT/model/.
@@ -58,6 +59,8 @@ SIGNOFF_TIMEOUT_S = 3600     # one signoff sim call
 VREF = 1.20                  # V, through RREF
 RREF = 10e3
 RTRIM = 1e3
+RSLEEP = 1e3                 # SLEEP held low through it, as benches/pins_code16.sp
+CBOR = 0.5e-12               # BOR_N's load
 RIN = 1.0                    # VIN source resistance, as the transistor benches
 TARGET = 1.80
 REGULATING = 0.05            # a point more than 5% from TARGET is not the regulating state
@@ -268,7 +271,8 @@ def model_deck(card, title, temp, vin, vlogic, iload, analysis, code=MID, ac=Fal
     for b in range(5):
         lines += [f"vt{b} t{b}s 0 {_g(vlogic if (code >> b) & 1 else 0.0)}",
                   f"rt{b} t{b}s TRIM{b} {_g(RTRIM)}"]
-    lines += ["Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brm",
+    lines += ["vslp slp0 0 0", f"rslp slp0 SLEEP {_g(RSLEEP)}", f"cbor BOR_N 0 {_g(CBOR)}",
+              "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N brm",
               f"iload VOUT 0 {_g(iload)}",
               ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=10",
               "set wr_singlescale", "set wr_vecnames", *analysis, "quit", ".endc", ".end", ""]

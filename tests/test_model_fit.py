@@ -167,6 +167,154 @@ def test_divider_known_answer():
         fit.fit_divider(c, k + 1.0)
 
 
+# ---------------------------------------------------------------- sleep fit
+
+ACTIVE = {"gm1": 18e-6, "ilim": 1.9e-6, "iq": 3.3e-6, "rdiv": 0.897e6}
+SLEEP = {"gm1s": 0.58e-6, "ilims": 62e-9, "ro1s": 107e6, "vsg1s": 0.805, "rdivs": 7.17e6,
+         "iqs": 0.317e-6, "rflags": 29.7e6}
+
+
+def sleep_data(p=SLEEP, vin=3.3):
+    vd = np.linspace(-0.3, 0.3, 151)
+    vg = np.linspace(vin - 2.0, vin, 201)
+    return {"stage_vd": vd, "stage_i": 2e-9 + p["ilims"] * np.tanh(p["gm1s"] * vd / p["ilims"]),
+            "gate_vg": vg, "gate_i": -(vg - (vin - p["vsg1s"])) / p["ro1s"],
+            "gate_lo": 2.30, "gate_hi": 2.65, "vin": vin,
+            # VIN's current less the pass current: iqs at the balance point, 20 nA/V about it
+            "q_i": p["iqs"] + 20e-9 * (vg - (vin - p["vsg1s"])),
+            "idiv": 1.8 / p["rdivs"], "vout": 1.8, "iflag": 1.8 / p["rflags"]}
+
+
+def test_sleep_fit_known_answer():
+    got = fit.fit_sleep(sleep_data(), ACTIVE)
+    for k, v in SLEEP.items():
+        assert got[k] == pytest.approx(v, rel=1e-3), k
+
+
+@pytest.mark.parametrize("key", fit.SLEEP_KEYS)
+def test_sleep_fit_refuses_a_missing_input(key):
+    data = sleep_data()
+    del data[key]
+    with pytest.raises(FitError, match=key):
+        fit.fit_sleep(data, ACTIVE)
+
+
+@pytest.mark.parametrize("key,value", [("idiv", "abc"), ("idiv", None), ("iflag", float("nan")),
+                                       ("idiv", -1e-7), ("vin", float("inf")),
+                                       ("stage_i", "nan"), ("gate_vg", np.linspace(0, 1, 5))])
+def test_sleep_fit_refuses_garbled_input(key, value):
+    data = sleep_data()
+    if key == "stage_i" and value == "nan":
+        value = data["stage_i"].copy()
+        value[7] = np.nan
+    data[key] = value
+    with pytest.raises(FitError):
+        fit.fit_sleep(data, ACTIVE)
+
+
+def test_sleep_fit_refuses_a_bench_that_did_not_sleep():
+    # the active first stage, quiescent and divider currents handed in as the sleep data
+    awake = {**SLEEP, "gm1s": ACTIVE["gm1"], "ilims": ACTIVE["ilim"]}
+    with pytest.raises(FitError, match="did the bench sleep"):
+        fit.fit_sleep(sleep_data(awake), ACTIVE)
+    with pytest.raises(FitError, match="iq"):
+        fit.fit_sleep(sleep_data({**SLEEP, "iqs": 3.0e-6}), ACTIVE)
+    with pytest.raises(FitError, match="divider"):
+        fit.fit_sleep(sleep_data({**SLEEP, "rdivs": 0.9e6}), ACTIVE)
+    # the balance point (VIN - vsg1s) outside the gate sweep
+    far = sleep_data()
+    far["gate_vg"] = far["gate_vg"] - 1.5
+    far["gate_i"] = -(far["gate_vg"] - (3.3 - 0.805)) / 107e6
+    far["gate_lo"], far["gate_hi"] = 1.0, 1.6
+    with pytest.raises(FitError, match="balance point"):
+        fit.fit_sleep(far, ACTIVE)
+
+
+# ---------------------------------------------------------------- flag
+
+def test_flag_tau_known_answer():
+    # the model's law: s = exp(-t / tdg) falling, 1 - exp(-t / tdr) rising; f crosses 0.3
+    # at s = 0.5 + 0.05 atanh(-0.4), 0.7 at its mirror
+    s03 = 0.5 + 0.05 * math.atanh(-0.4)
+    assert fit.flag_tau(-12e-6 * math.log(s03), 0.3, rising=False) == pytest.approx(12e-6, rel=1e-12)
+    assert fit.flag_tau(-1.3e-6 * math.log(s03), 0.7, rising=True) == pytest.approx(1.3e-6, rel=1e-12)
+    for bad in ((0.0, 0.3), (-1e-6, 0.3), (1e-6, 1.0), (float("nan"), 0.3), ("1u", 0.3)):
+        with pytest.raises(FitError):
+            fit.flag_tau(*bad, rising=False)
+
+
+def test_flag_fit_and_thresholds():
+    s03 = 0.5 + 0.05 * math.atanh(-0.4)
+    p = fit.fit_flag(0.7146, 0.7056, -12e-6 * math.log(s03), -1.3e-6 * math.log(s03), 1.067, 1.125)
+    assert p["tdg"] == pytest.approx(12e-6, rel=1e-9)
+    assert p["tdr"] == pytest.approx(1.3e-6, rel=1e-9)
+    assert p["vrok"] == pytest.approx(1.096, abs=1e-12)
+    fall, rise = fit.flag_thresholds(p["kt0"], p["kt3"], 1.2)
+    assert fall == pytest.approx(1.2 / 0.7146) and rise == pytest.approx(1.2 / 0.7056)
+    assert 0.020 < rise - fall < 0.023                  # the specified ~21 mV hysteresis
+
+
+@pytest.mark.parametrize("args", [
+    (0.7056, 0.7146, 8e-6, 1e-6, 1.067, 1.125),       # taps swapped: hysteresis turned round
+    (0.7146, 0.7146, 8e-6, 1e-6, 1.067, 1.125),       # no hysteresis
+    (1.2, 0.7056, 8e-6, 1e-6, 1.067, 1.125),          # a share above 1
+    (0.7146, 0.7056, -8e-6, 1e-6, 1.067, 1.125),      # an edge before its step
+    (0.7146, 0.7056, 8e-6, 2e-3, 1.067, 1.125),       # no edge within 1 ms
+    (0.7146, 0.7056, 8e-6, 1e-6, 1.19, 1.21),         # VREF-present level at VREF
+    (0.7146, 0.7056, float("nan"), 1e-6, 1.067, 1.125),
+    (0.7146, 0.7056, 8e-6, 1e-6, None, 1.125)])
+def test_flag_fit_refuses(args):
+    with pytest.raises(FitError):
+        fit.fit_flag(*args)
+
+
+def flag_record(edges_at=(108.7e-6, 201.0e-6, 630e-6, 1840e-6), iflag=62e-9):
+    """A flag bench record: BOR_N high from 1 us, toggling (fall, rise, fall, rise) at
+    edges_at with 0.1 us edges; VREF as the deck sweeps it; VOUT held at 1.8 V."""
+    t = np.arange(0, 2500e-6, 0.1e-6)
+    y = np.full_like(t, 1.8)
+    y[t < 1e-6] = 0.0
+    lvl = 1.8
+    for k, te in enumerate(edges_at):
+        lvl = 0.0 if k % 2 == 0 else 1.8
+        y[t >= te] = lvl
+    s0, s1, s2, s3, _ = model_bench.FLAG_SWEEP
+    vref = np.interp(t, [0, s0, s1, s2, s3], [1.2, 1.2, 0.8, 0.8, 1.2])
+    return {"time": t, "v(bor_n)": y, "v(vout)": np.full_like(t, 1.8), "v(vref)": vref,
+            "iflag": np.full_like(t, iflag)}
+
+
+def test_flag_figures_known_answer():
+    got = model_bench.flag_figures(flag_record(), "flag")
+    assert got["t_fall"] == pytest.approx(8.7e-6, abs=0.15e-6)
+    assert got["t_rise"] == pytest.approx(1.0e-6, abs=0.15e-6)
+    assert got["vref_fall"] == pytest.approx(1.2 - 330e-6 * 400, abs=1e-3)   # 0.4 mV/us
+    assert got["vref_rise"] == pytest.approx(0.8 + 440e-6 * 400, abs=1e-3)
+    assert got["iflag"] == pytest.approx(62e-9)
+
+
+@pytest.mark.parametrize("edges_at", [(108.7e-6, 201.0e-6, 630e-6),         # never back up
+                                      (108.7e-6, 201.0e-6),                 # VREF never seen
+                                      (230e-6, 260e-6, 630e-6, 1840e-6)])   # fell too late
+def test_flag_figures_refuse_other_edges(edges_at):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.flag_figures(flag_record(edges_at), "flag")
+
+
+def test_block_benches_follow_the_new_ports():
+    assert model_bench.mode_sources(False) == ["vslp SLP 0 0", "vslpn SLPN VIN 0"]
+    assert model_bench.mode_sources(True) == ["vslp SLP VIN 0", "vslpn SLPN 0 0"]
+    fx = model_bench._core_fixture("{vdd}", sleep=True)
+    assert "xbias VIN 0 NBIAS SLPN bias" in fx
+    assert "xcore VIN 0 NBIAS SLP SLPN VREF FB VOUT core" in fx and "vslp SLP VIN 0" in fx
+    r = model_bench.Runner("/h/header.spice", "/h/cells.spice", Path("/nonexistent"))
+    deck = model_bench.flag_deck(r, False).splitlines()
+    assert "xbor VIN 0 VOUT VREF T0 T3 NBIAS SLP BOR_N bor" in deck and "vslp SLP 0 0" in deck
+    loop = model_bench.model_loop_deck(".model brm bunker_rail", 3.3, 27.0, 1.8, 0.0, sleep=True)
+    assert "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N brm" in loop
+    assert "vslp slp0 0 1.8" in loop and "rslp slp0 SLEEP 1k" in loop
+
+
 # ---------------------------------------------------------------- comparison
 
 def test_undershoot_err_both_orders():
@@ -236,7 +384,7 @@ def test_ramp_deck_model_replaces_the_macro():
     md = model_bench.ramp_deck(r, ".model brm bunker_rail gm1=1")
     assert ".include /h/cells.spice" in tr and "xdut VIN VOUT 0 VREF" in tr
     assert "cells.spice" not in md and "bunker_rail.spice" not in md
-    assert "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brm" in md
+    assert "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N brm" in md
     assert f"pre_osdi {model_bench.OSDI}" in md
     # the same load ramp in both
     ramp = [ln for ln in tr.splitlines() if ln.startswith("vlset")]
@@ -259,7 +407,7 @@ def test_undershoot_of_a_known_ramp(tmp_path):
 
 
 def test_core_nodes_checked():
-    good = ".subckt core VIN VSS NBIAS VREF FB VOUT\nX0 VIN gate VOUT VIN p w=1\nX7 rzm VOUT c\n.ends core\n"
+    good = ".subckt core VIN VSS NBIAS SLP SLPN VREF FB VOUT\nX0 VIN gate VOUT VIN p w=1\nX7 rzm VOUT c\n.ends core\n"
     model_bench.check_core_nodes(good)
     lost = good.replace("gate", "net_9_855").replace("rzm", "net_3")
     with pytest.raises(model_bench.BenchError):

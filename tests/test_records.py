@@ -245,7 +245,11 @@ P = {"gm1": 18e-6, "ilim": 1.9e-6, "ro1": 7.2e6, "vsg1": 0.97, "is": 1.0e-3, "vt
      "np": 1.74, "sigma": -0.004, "lambda": 0.26, "rz": 48.7e3, "cc": 47.4e-12, "cgs": 4.8e-12,
      "cgd": 2.2e-12, "cl": 100e-12, "k16": 0.66667, "seg": 0.003, "rdiv": 897e3,
      "vtrim": 0.9, "vtw": 0.02, "kg": 4e-12, "kr": 56e-12, "ko": -57e-12, "taud": 20e-6,
-     "iq": 2.8e-6}
+     "iq": 2.8e-6,
+     "gm1s": 0.58e-6, "ilims": 62e-9, "ro1s": 107e6, "vsg1s": 0.805, "rdivs": 7.17e6,
+     "iqs": 0.32e-6, "kgs": 4.3e-12, "krs": 59e-12, "kos": -60e-12, "tauds": 58e-6,
+     "rflag": 28.8e6, "rflags": 29.7e6, "kt0": 0.7146, "kt3": 0.7056, "tdg": 11.8e-6,
+     "tdr": 1.3e-6, "vrok": 1.096, "vrw": 0.01, "vcw": 0.001, "rbo": 1e3}
 
 
 def test_model_deck_pins_and_rules():
@@ -260,7 +264,10 @@ def test_model_deck_pins_and_rules():
     assert "rt3 t3s TRIM3 1000" in deck
     assert "vref vr0 0 1.2" in deck and "rref vr0 VREF 10000" in deck
     assert "iload VOUT 0 0.001" in deck and "rin vsup VIN 1" in deck
-    assert "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 brm" in deck
+    assert "Ndut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N brm" in deck
+    # SLEEP low through 1 kohm, BOR_N loaded by 0.5 pF, as benches/pins_code16.sp
+    assert "vslp slp0 0 0" in deck and "rslp slp0 SLEEP 1000" in deck
+    assert "cbor BOR_N 0 5e-13" in deck
     with pytest.raises(RecordError):
         rc.model_deck(card, "t", 27.0, 3.3, 1.8, 0.0, ["op"], code=32)
 

@@ -425,5 +425,6 @@ def test_deck_sets_trim_bits_and_points():
     assert lines.index(".include /h.spice") + 1 == lines.index(".temp -40")
     assert "alterparam vpt=5.5" in lines and "option temp=125" in lines
     assert lines.index("alterparam vpt=2") < lines.index("alterparam vpt=5.5")
-    assert "xdut VIN VOUT VSS VREF_PIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bunker_rail" in lines
+    assert "xdut VIN VOUT VSS VREF_PIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail" in lines
+    assert "VSLEEP sleep_src 0 DC 0" in lines and "CBOR BOR_N 0 0.5p" in lines
     assert sum(1 for x in lines if x.startswith("meas tran vout_p")) == 2
