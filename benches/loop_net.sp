@@ -30,7 +30,8 @@ XCL17 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL18 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL19 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL20 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-iload VOUT 0 {iload}
+* load, collapsing below ~0.2 V: the sleep deck reaches its operating point by a power-up
+bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .nodeset v(NBIAS)=0.6 v(VOUT)=1.8 v(FBT)=1.2 v(FBO)=1.2
 .control
 set num_threads=1
