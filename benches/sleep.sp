@@ -11,8 +11,8 @@ xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 .param sleep=1
 .param tsleep=200u
 .param twake=4.7m
-* load: sleep 0 / 10 / 100 uA, then active 100 / 10 / 0 uA
-vlset lset 0 pwl 0 0 2.7m 0 {2.7m + 1u} 10u 3.7m 10u {3.7m + 1u} 100u 5.0m 100u {5.0m + 1u} 10u 5.3m 10u {5.3m + 1u} 0
+* load: sleep 0 / 10 / 100 uA, then active 100 / 10 / 0 uA, 50 us ramps between
+vlset lset 0 pwl 0 0 2.7m 0 {2.7m + 50u} 10u 3.7m 10u {3.7m + 50u} 100u 5.0m 100u {5.0m + 50u} 10u 5.3m 10u {5.3m + 50u} 0
 bload VOUT 0 i = v(lset) * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control
 set num_threads=1

@@ -17,7 +17,7 @@
 #     109 |  ===|= GATE bus (m3) over VIN bus (m2) ==========================+   |
 #         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ]   [Rz]-RZM(m4)-+   |
 #         |              [drive NMOS rows     ][sensor row ]                    |
-#         | [M5A-H][MTS] [MRN][MRB1/MRB2][MSWL MRNL MRNQ][MRQ MRPQ]             |
+#         | [M5A-H][MTS][MTB][MRN][MRB1/2][MSWL MRNL][MRQ MRPQ][MSWQ MRNQ MRNQS] |
 #       0 +== VSS bus (m3) ======================================================+
 #         0                                                                    263
 #
@@ -392,8 +392,22 @@ V via1 [expr {$XTS-1.0}] [expr {$y-5.94}] [expr {$XTS+1.0}] [expr {$y-5.68}]
 R metal1 [expr {$XTS-0.4}] [expr {$y+5.005}] [expr {$XTS+0.4}] [expr {$y+6.5}]
 V via1 [expr {$XTS-0.3}] [expr {$y+5.9}] [expr {$XTS+0.3}] [expr {$y+6.3}]
 R metal2 [expr {$XTS-0.36}] [expr {$y+5.8}] 30.85 [expr {$y+6.4}]
-R metal2 30.35 10.4 30.85 [expr {$y+6.4}]
+R metal2 30.35 9.8 30.85 [expr {$y+6.4}]
 R metal2 0.0 10.4 30.85 11.0
+# SLPN on east to MSWQ (row N4, section 7): m2 under the drive's rows
+R metal2 30.35 9.8 145.85 10.2
+
+# MTB1 (SL, 8/2 as 2 x 4/2, MNS's width) and MTB2 (NF, 2/2 as 2 x 1/2, MNF's width), the
+# drive's slope boosts into the tail, right of MTS: strips VSS TAIL VSS, so TAIL is one strip
+# each. TAIL and VSS drop to tracks under the row, TAIL west in m2 to the tail's TAIL line
+# at y 27.4, between the tail's ring and the pair's tracks, over no gate of the pair or the
+# tail. SL and NF reach the gates from the east over the row, so the slope nets meet TAIL only
+# in MTB's own fingers. CT's m3 plate (VSS) covers the row.
+set YTB 31.0
+mos nfet 35.5 $YTB 4 2 {VSS TAIL VSS} {SL SL} l {VSS 26.6 TAIL 27.4} {SL 35.4}      ;# MTB1
+mos nfet 42.745 $YTB 1 2 {VSS TAIL VSS} {NF NF} r {VSS 26.6 TAIL 27.4} {NF 33.2}   ;# MTB2
+H 27.4 21.0 42.935                                   ;# TAIL west to the tail's TAIL line
+H 26.6 32.35 45.9; Vc via2 39.1 26.6                 ;# VSS up into CT's plate
 
 # ------------------------------------------------------------------ 5. Cc and Rz
 # Cc: nine 50 x 50 um cap_mim_m3_1 units, 3 x 3. Bottom plates (m3) = VOUT, one sheet with
@@ -451,8 +465,10 @@ V via2 36.5 1.0 57.5 3.4
 #                   and MRNOO x 9 (gates NFR)
 #   row N2 (y 46):  MRCG MRNS MRNO | MCG MNS MNO | MNOV x 11 (4/2), under CSL (50 x 50 MIM)
 #   row N3 (y 22):  MRN (2/2) | MRB1 and MRB2 (30/2 each, 3 fingers of 10/2 each)
-#   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) | MRNQ (1.3/2) |
-#                   MRQ x 4 and MRPQ (1/2, one diffusion: MRQ's 4/2 by finger count)
+#   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) |
+#                   MRQ x 4 and MRPQ (1/2, one diffusion: MRQ's 4/2 by finger count) |
+#                   MSWQ (2/1) | MRNQ (1/2) | MRNQS (2/16)
+#   beside the tail: MTB1 (8/2 as 2 x 4/2), MTB2 (2/2 as 2 x 1/2), gates SL and NF from here
 #
 # The output rows (P2, N1) put each output unit (the gate's and RZM's) beside a replica unit
 # (D1's) in one diffusion, in the order P R R P P R R ... : in P2 both sets (10 and 10) have
@@ -498,14 +514,17 @@ R metal1 [expr {181.805+[gx 3 2 3]}] [expr {$YN2+2.005}] [expr {201.335+[gx 11 2
 mos nfet 84.0 $YN3 10 2 {VB RB VB RB VSS RB VSS} {VB< VB VB RB RB RB<} l \
     {VSS 15.4 VB 14.6 RB 13.8} {}                                                       ;# MRB1 MRB2
 mos nfet 69.0 $YN3 2 2 {PR VSS} {NBIAS} l {VSS 19.4 PR 18.6} {NBIAS 24.8}              ;# MRN
-# row N4: tracks under it VSS 15.4, VB 14.6, SL2 13.8, PR 13.0, PQ 12.2, VIN 11.4; over it
-# NBIAS 24.8, SLP 25.6. MRQ's n-well 2.4 um from the NMOS rings.
+# row N4: tracks under it VSS 15.4, VB 14.6, SL2 and QS 13.8, PR 13.0, PQ 12.2, VIN 11.4,
+# SLPN 10.0; over it NBIAS 24.8, SLP and SLPN 25.6. MRQ's n-well 2.5 um from MSWQ's ring.
+# MSWQ, MRNQ and MRNQS east of MRQ, on the PQ track.
 set YN4 19.5
 mos nfet 113.0 $YN4 2 1 {VSS SL2} {SLP} l {VSS 15.4 SL2 13.8} {SLP 25.6}              ;# MSWL
 mos nfet 118.6 $YN4 7 2 {SL2 PR SL2} {NBIAS NBIAS} l {SL2 13.8 PR 13.0 VSS 15.4} {NBIAS 24.8} ;# MRNL
-mos nfet 124.7 $YN4 1.3 2 {PQ VSS} {NBIAS} r {VSS 15.4 PQ 12.2} {NBIAS 24.8}          ;# MRNQ
 mos pfet 136.1 $YN4 1 2 {VIN VB VIN VB VIN PQ} {PQ PQ PQ PQ PQ>} r \
     {VIN 11.4 VB 14.6 PQ 12.2} {}                                                       ;# MRQ x 4, MRPQ
+mos nfet 147.1 $YN4 2 1 {VSS QS} {SLPN} l {VSS 15.4 QS 13.8} {SLPN 25.6}              ;# MSWQ
+mos nfet 151.555 $YN4 1 2 {QS PQ} {NBIAS} r {VSS 15.4 QS 13.8 PQ 12.2} {NBIAS 24.8}   ;# MRNQ
+mos nfet 163.51 $YN4 2 16 {PQ VSS} {NBIAS} r {VSS 15.4 PQ 12.2} {NBIAS 24.8}          ;# MRNQS
 # CSL: one 50 x 50 um MIM, top plate (m4) SL, bottom plate (m3) VIN, up into the VIN bus
 dev cap_mim_m3_1 192.0 79.5 w 50 l 50
 R metal3 167.5 104.5 215.5 106.2
@@ -528,7 +547,10 @@ R metal2 2.0 59.7 110.25 60.3; V via2 2.4 59.8 3.1 60.2                 ;# D1 we
 H 86.5 111.0 125.25; col 125.0 86.5 111.0 {86.5}                       ;# GATE, into the bus
 H 78.3 150.0 151.8; col 151.5 78.3 106.5 {78.3 87.3}; Vc via3 151.5 106.5
 R metal4 151.2 106.0 237.0 107.0                                      ;# RZM, east to Rz
-H 85.7 [expr {$xNF-0.25}] 114.6; H 79.1 [expr {$xNF-0.25}] 100.4; col $xNF 79.1 97.1 {79.1 85.7 97.1} ;# NF
+H 85.7 [expr {$xNF-0.25}] 114.6; H 79.1 [expr {$xNF-0.25}] 100.4; col $xNF 33.2 97.1 {33.2 79.1 85.7 97.1} ;# NF
+H 33.2 42.555 [expr {$xNF+0.25}]                                       ;# NF west to MTB2
+H 35.4 35.3 187.25; col 187.0 35.4 48.12 {35.4 48.12}                  ;# SL from row N2 to MTB1
+V via1 186.87 47.99 187.13 48.25
 H 84.9 [expr {$xNFR-0.26}] 118.0; H 78.3 [expr {$xNFR-0.26}] 105.0; col $xNFR 78.3 97.1 {78.3 84.9 97.1} ;# NFR
 H 79.9 99.3 110.5                                                      ;# VSS of MNF/MRNF and row N1
 col 106.5 2.0 79.9 {15.4 79.9}; H 15.4 90.8 106.75                     ;# VSS of N1 and MRB
@@ -539,14 +561,16 @@ H 38.4 161.75 185.4; col 162.0 38.4 95.5 {38.4 95.5}                   ;# PU
 H 40.0 162.95 175.1; col 163.2 40.0 94.7 {40.0 94.7}                   ;# PUR
 H 50.5 [expr {$xVB-0.26}] 179.7;   col $xVB 14.6 50.5 {14.6 50.5}       ;# VB
 H 18.6 67.7 [expr {$xPR+0.26}];    col $xPR 13.0 97.1 {13.0 18.6 97.1}  ;# PR
-H 15.4 106.5 126.7; H 14.6 81.5 137.45; H 13.8 113.45 121.1            ;# VSS, VB, SL2 of row N4
-H 13.0 [expr {$xPR-0.26}] 118.8; H 12.2 123.35 142.0                   ;# PR, PQ of row N4
+H 15.4 106.5 115.83; H 14.6 81.5 137.45; H 13.8 113.45 121.1           ;# VSS, VB, SL2 of row N4
+H 13.0 [expr {$xPR-0.26}] 118.8; H 12.2 141.6 155.555                  ;# PR, PQ of row N4
+H 15.4 145.6 176.85; col 176.6 2.0 42.4 {15.4 42.4}                    ;# VSS of MSWQ..MRNQS, row N2
+col 145.6 10.0 25.6 {10.0 25.6}; H 25.6 145.35 147.29                  ;# SLPN of MSWQ
+H 13.8 147.555 150.6                                                   ;# QS, MSWQ to MRNQ
 H 11.4 130.18 144.75; col 144.5 11.4 97.9 {11.4 97.9}                  ;# VIN of MRQ, MRPQ
-H 24.8 118.4 124.9; Vc via2 121.7 24.8; Vc via3 121.7 24.8             ;# NBIAS of row N4
+H 24.8 118.4 163.7; Vc via2 121.7 24.8; Vc via3 121.7 24.8             ;# NBIAS of row N4
 H 25.6 110.25 113.2; col 110.5 8.7 25.6 {8.7 25.6}                     ;# SLP of MSWL
 R metal2 0.0 8.4 110.75 9.0                                           ;# SLP west to the left edge
 col 68.5 2.0 19.4 {19.4}                                               ;# VSS of MRN
-col 176.6 2.0 42.4 {42.4}                                              ;# VSS of row N2
 # VOUT: from the VOUT trunk down in m4, onto MPFV's track (row P1) and MNOV's (row N2)
 Vc via3 104.6 120.1; R metal4 104.1 36.5 105.1 120.4
 Vc via3 104.6 96.3; Vc via2 104.6 96.3

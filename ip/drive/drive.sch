@@ -14,6 +14,8 @@ C {iopin.sym} -300 -260 0 0 {name=p6 lab=RZM}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=VOUT}
 C {iopin.sym} -300 -220 0 0 {name=p8 lab=BST}
 C {iopin.sym} -300 -200 0 0 {name=p9 lab=SLP}
+C {iopin.sym} -300 -180 0 0 {name=p10 lab=SLPN}
+C {iopin.sym} -300 -160 0 0 {name=p11 lab=TAIL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MRN L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -279,15 +281,15 @@ C {lab_pin.sym} 400 1540 0 0 {name=lMSWLg lab=SLP}
 C {lab_pin.sym} 440 1570 0 0 {name=lMSWLs lab=VSS}
 C {lab_pin.sym} 440 1540 0 0 {name=lMSWLb lab=VSS}
 T {MSWL source switch of MRNL, on in sleep} 460 1580 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=MRNQ L=2 W=1.3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=MRNQ L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 1510 0 0 {name=lMRNQd lab=PQ}
 C {lab_pin.sym} 820 1540 0 0 {name=lMRNQg lab=NBIAS}
-C {lab_pin.sym} 860 1570 0 0 {name=lMRNQs lab=VSS}
+C {lab_pin.sym} 860 1570 0 0 {name=lMRNQs lab=QS}
 C {lab_pin.sym} 860 1540 0 0 {name=lMRNQb lab=VSS}
-T {MRNQ ~12 nA from NBIAS: the slope path's idle follows the bias into sleep} 880 1580 0 0 0.16 0.16 {}
+T {MRNQ ~10 nA from NBIAS: the slope path's idle in active mode, off in sleep} 880 1580 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1540 0 0 {name=MRPQ L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -297,3 +299,39 @@ C {lab_pin.sym} 1240 1540 0 0 {name=lMRPQg lab=PQ}
 C {lab_pin.sym} 1280 1570 0 0 {name=lMRPQd lab=PQ}
 C {lab_pin.sym} 1280 1540 0 0 {name=lMRPQb lab=VIN}
 T {MRPQ PMOS diode for MRQ; a quarter of MRQ keeps this leg at ~12 nA} 1300 1580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1760 0 0 {name=MSWQ L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=lMSWQd lab=QS}
+C {lab_pin.sym} -20 1760 0 0 {name=lMSWQg lab=SLPN}
+C {lab_pin.sym} 20 1790 0 0 {name=lMSWQs lab=VSS}
+C {lab_pin.sym} 20 1760 0 0 {name=lMSWQb lab=VSS}
+T {MSWQ source switch of MRNQ, on in active} 40 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 1760 0 0 {name=MRNQS L=16 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 0 {name=lMRNQSd lab=PQ}
+C {lab_pin.sym} 400 1760 0 0 {name=lMRNQSg lab=NBIAS}
+C {lab_pin.sym} 440 1790 0 0 {name=lMRNQSs lab=VSS}
+C {lab_pin.sym} 440 1760 0 0 {name=lMRNQSb lab=VSS}
+T {MRNQS long and weak: a sleep idle of ~1/20 of the active one, enough for the pull path} 460 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1760 0 0 {name=MTB1 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 0 {name=lMTB1d lab=TAIL}
+C {lab_pin.sym} 820 1760 0 0 {name=lMTB1g lab=SL}
+C {lab_pin.sym} 860 1790 0 0 {name=lMTB1s lab=VSS}
+C {lab_pin.sym} 860 1760 0 0 {name=lMTB1b lab=VSS}
+T {MTB1 2 x MNS into the ota tail: the loop speeds up while VIN rises} 880 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1760 0 0 {name=MTB2 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 1730 0 0 {name=lMTB2d lab=TAIL}
+C {lab_pin.sym} 1240 1760 0 0 {name=lMTB2g lab=NF}
+C {lab_pin.sym} 1280 1790 0 0 {name=lMTB2s lab=VSS}
+C {lab_pin.sym} 1280 1760 0 0 {name=lMTB2b lab=VSS}
+T {MTB2 2 x MNF into the ota tail while VIN falls} 1300 1800 0 0 0.16 0.16 {}

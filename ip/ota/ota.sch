@@ -13,6 +13,7 @@ C {iopin.sym} -300 -280 0 0 {name=p5 lab=INN}
 C {iopin.sym} -300 -260 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=D1}
 C {iopin.sym} -300 -220 0 0 {name=p8 lab=SLPN}
+C {iopin.sym} -300 -200 0 0 {name=p9 lab=TAIL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -17,11 +17,12 @@ the script paints the straps, tracks and vias by hand.
 | pass | MP, 204 fingers of 18/1 | x 28..96, y 121..211 | 4 rows of 51, 23 um apart (n-wells 2.38 um apart), even strips VIN, odd VOUT; VIN strap (m2, 8 um, upper half of the row) into the VIN trunk (m3, 6 um, left); the VOUT strips drop in m1 past the ring to a VOUT strap (m2, 2.3 um) below the row, into the VOUT trunk (m3, 8 um, right) and the Cc bottom-plate sheet; m1 gate bar per row into the m3 gate spine (1.2 um) |
 | ota | M3A/B, M4A/B (18/1) | x 5..15, y 119..142, beside pass row 0 | one row, dummy M3A M4A M4B M3B dummy (interdigitated, common-centroid); one gate bar over the six pads, joined to the outer strips (D1), so the end dummies have gate, drain and source on D1; strips drop to D1, VIN and OUT tracks below the ring |
 | ota | M1, M2 (20/2 each, 2 x 10/2) | x 5..21, y 33..52 | dummy M1a M2a M2b M1b dummy (ABBA), dummies on D1; strips drop to OUT, D1 and TAIL tracks below the ring, FB and VREF leave above the gate pads |
-| ota | M5A-H (8 x 10/2), MTS (10/1) | x 1..31, y 14..26 | one row between two dummies tied to VSS: M5A and M5B the outer units (sources on VSS, the sleep tail), M5C-H between them (sources on TS); MTS at the row's right end, TS strap (m2, lower half) from the row into it |
+| ota | M5A-H (8 x 10/2), MTS (10/1) | x 1..31, y 14..26 | one row between two dummies tied to VSS: M5A and M5B the outer units (sources on VSS, the sleep tail), M5C-H between them (sources on TS); MTS at the row's right end, TS strap (m2, lower half) from the row into it; SLPN leaves it in m2 at y 10 east to MSWQ (row N4) |
+| drive | MTB1 (8/2 as 2 x 4/2, MNS's finger), MTB2 (2/2 as 2 x 1/2, MNF's finger) | x 32..46, y 28..34, right of MTS | the slope boosts into the tail, beside it, under CT's m3 plate (VSS); strips VSS TAIL VSS, so TAIL is one strip each; TAIL drops to an m2 track at y 27.4 that runs 22 um west into the tail's TAIL line, between the tail's ring and the pair's tracks, over no gate; SL (m2, y 35.4, 152 um from row N2) and NF (m2, y 33.2, from the NF column) come in over the row from the east |
 | pass | MCL (50 x 4/1), MCD (2/1) | y 112..119, under pass row 0 | one row, odd strips GATE, even VIN; MCD abuts its end with its pad level with MCL's, so one m1 bar carries BST |
 | pass | Cc (9 x 50x50 MIM), Rz (0.35/48) | Cc x 104..262, y 127..281; Rz x 229..231, y 47..101 | Cc top plates (m4) RZM, bottom plates (m3) VOUT; Rz in its own p-tap ring, top end on the GATE bus, bottom end RZM (m4) |
 | pass | CT (22x22 MIM) | x 35..59, y 66..88 | top plate BST (m4 line up to the clamp row), bottom plate VSS (m3 down to y 5.3, then m2 onto the VSS bus) |
-| drive | 31 transistor instances, CSL (50x50 MIM) | x 64..218, y 6..107; CSL x 166..218, y 54..105 | six rows, below |
+| drive | 33 transistor instances (with MTB1, MTB2 above: 35), CSL (50x50 MIM) | x 64..218, y 6..107; CSL x 166..218, y 54..105 | six rows, below |
 
 The drive's rows (all g5v0d10v5, L = 2 um unless said); each strip drops an m1 stub to an m2
 track of its net under the row, each gate run rises to a track over it, and nets between rows
@@ -34,7 +35,7 @@ run as m3 columns:
 | N1, y 82 | MNF MRNF / MNOR x 9 (gates NF) and MRNOO x 9 (gates NFR), the same order between two dummies: centroids 0.06 finger either side of the row's centre |
 | N2, y 46 | MRCG MRNS MRNO / MCG MNS MNO / MNOV x 11 (4/2), under CSL |
 | N3, y 22 | MRN (2/2) / MRB1 and MRB2 (30/2 each, 3 x 10/2 each, one diffusion) |
-| N4, y 19.5 | MSWL (2/1) / MRNL (14/2 as 2 x 7/2) / MRNQ (1.3/2) / MRQ and MRPQ in one diffusion of five 1/2 fingers (MRQ four, so its 4/2 is set by finger count against MRPQ's one), its own n-well 2.4 um from the NMOS rings |
+| N4, y 19.5 | MSWL (2/1) / MRNL (14/2 as 2 x 7/2) / MRQ and MRPQ in one diffusion of five 1/2 fingers (MRQ four, so its 4/2 is set by finger count against MRPQ's one), its own n-well 2.5 um from MSWQ's ring / MSWQ (2/1) / MRNQ (1/2) / MRNQS (2/16), x 145..173: QS a track from MSWQ to MRNQ, PQ on from MRPQ, SLPN up an m3 column at x 145.6, VSS into the column at x 176.6 |
 
 Long nets: GATE runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3
 bus over the m2 VIN bus (y 109..112), so its wiring capacitance goes mostly to VIN. VOUT reaches
