@@ -1,9 +1,10 @@
 * line: VIN 2.0 -> 5.5 -> 2.0 V in 10 us edges while regulating at {iload}
 * VIN fixed, not {vdd}: the row spans the whole supply range at every corner
-* VIN edges from tev (600 us; later in sleep, which settles slower)
+* VIN edges from tev (600 us; later in sleep, which settles slower), recorded for trec
 .include ip/core.spice
 .include ip/bunker_rail.spice
 .param tev=600u
+.param trec=520u
 * supply
 vin vsup 0 pwl 0 0 10u 2.0 {tev} 2.0 {tev + 10u} 5.5 {tev + 210u} 5.5 {tev + 220u} 2.0
 rin vsup VIN 1
@@ -11,7 +12,7 @@ rin vsup VIN 1
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 * load, collapsing below ~0.2 V as VIN starts at 0
 bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
-.csparam tstop={tev + 520u}
+.csparam tstop={tev + trec}
 .control
 set num_threads=1
 set wr_singlescale

@@ -133,9 +133,9 @@ def loadstep(tab):
 
 
 def line(tab):
-    # VIN 2.0 -> 5.5 V from tev, back to 2.0 V from tev + 210 us, recorded to tev + 520 us
-    tev = _param("tev", 600e-6)
-    return _event(tab, tev, tev + 520e-6) + [("bor_edges", _bor_edges_after(tab, tev - 50e-6))]
+    # VIN 2.0 -> 5.5 V from tev, back to 2.0 V from tev + 210 us, recorded to tev + trec
+    tev, trec = _param("tev", 600e-6), _param("trec", 520e-6)
+    return _event(tab, tev, tev + trec) + [("bor_edges", _bor_edges_after(tab, tev - 50e-6))]
 
 
 def brownout(tab):

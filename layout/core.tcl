@@ -9,23 +9,23 @@
 #
 # Floorplan (um, origin at the lower left corner):
 #
-#   y 282 +--------[VIN]------------[FB][VOUT]-----------------------------------+
-#         |         |               shielded   | Cc: 9 x 50x50 MIM, top plates  |
-#         |         | pass array: 4 rows x 51  | (m4) RZM, bottom plates (m3)   |
-#         | [M3/M4] | VIN trunk     [VOUT trunk] VOUT, 1.2 um halo (capm.2b)  |
-#     112 |  FB-+   start-up clamp row (MCL, MCD)                              |
-#     109 |  ===|= GATE bus (m3) over VIN bus (m2) ==========================+   |
-#         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ]   [Rz]-RZM(m4)-+   |
-#         |              [drive NMOS rows     ][sensor row ]                    |
-#         | [M5A-H][MTS][MTB][MRN][MRB1/2][MSWL MRNL][MRQ MRPQ][MSWQ MRNQ MRNQS] |
-#       0 +== VSS bus (m3) ======================================================+
-#         0                                                                    263
+#   y 282 +--------[VIN]------------[FB][VOUT]------------------------------------------+
+#         |         |               shielded   | Cc: 9 x 50x50 MIM, top plates  |       |
+#         |         | pass array: 4 rows x 51  | (m4) RZM, bottom plates (m3)   |       |
+#         | [M3/M4] | VIN trunk     [VOUT trunk] VOUT, 1.2 um halo (capm.2b)  |       |
+#     112 |  FB-+   start-up clamp row (MCL, MCD)                                     |
+#     109 |  ===|= GATE bus (m3) over VIN bus (m2) =================================+  |
+#         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ][CSLR 50x50 ] [Rz]-RZM(m4)|
+#         |              [drive NMOS rows     ][sensor row ][CVB 32x32 ]              |
+#         | [M5A-H][MTS][MTB][MRN][MRB1/2][MSWL MRNL][MRQ MRPQ][MSWQ MRNQ MRNQS]      |
+#       0 +== VSS bus (m3) =============================================================+
+#         0                                                                          277.5
 #
 # Layers: m1 and m2 inside the device rows, m3 for the trunks, buses and the drive's vertical
 # net columns, m4 for the Cc top plates (RZM), the clamp's BST net, the drive's long runs
-# (VOUT, RZM, NBIAS, BST, SL), the VOUT port and FB with its VSS shields. The gate net (GATE)
-# runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3 bus over the
-# VIN bus, so most of its wiring capacitance goes to VIN rather than to VSS. No strap crosses
+# (VOUT, RZM, NBIAS, BST, SL, SLR, VB), the VOUT port and FB with its VSS shields. The gate net
+# (GATE) runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3 bus over
+# the VIN bus, so most of its wiring capacitance goes to VIN rather than to VSS. No strap crosses
 # the matched gates of the pair and the mirror: their strips drop to tracks beyond the rows.
 #
 # Current density, 1 mA at 125 C. The kit's standard-cell tech LEF (sky130_fd_sc_hd, nom)
@@ -212,15 +212,15 @@ set XO 13.0                 ;# ota column: input pair and tail
 set YPAIR 42.0
 set YTAIL 20.0
 set XCT 47.0; set YCT 77.0  ;# clamp capacitor CT
-set XR 230.0; set YR 74.0   ;# Rz
+set XR 274.0; set YR 74.0   ;# Rz, east of CSLR
 set CCX {130.0 183.0 236.0} ;# Cc unit centres
 set CCY {152.0 204.0 256.0}
 # Cc bottom plates end at y 281.2 and x 261.93: 1.2 um halo (capm.2b) to the edges
-set TOP 282.5; set RIGHT 263.2
+set TOP 282.5; set RIGHT 277.5
 set PLT 281.2; set PLR 261.93
 set XFB 26.5                ;# FB's vertical run, between the VIN trunk and the pass rows
 # The transient gate drive's region (drawn in section 7).
-set GD {64.0 6.0 218.0 107.0}
+set GD {64.0 6.0 272.6 107.0}
 
 # ------------------------------------------------------------------ 1. pass array
 # 204 fingers of the 18/1 unit, as 4 rows of 51 (one generated row each, shared diffusion,
@@ -436,8 +436,9 @@ R metal1 [expr {$XR-0.6}] [expr {$YR-28.2}] [expr {$XR+0.6}] [expr {$YR-27.3}]
 V via1 [expr {$XR-0.4}] [expr {$YR-27.8}] [expr {$XR+0.4}] [expr {$YR-27.5}]
 V via2 [expr {$XR-0.4}] [expr {$YR-28.0}] [expr {$XR+0.4}] [expr {$YR-27.5}]
 V via3 [expr {$XR-0.4}] [expr {$YR-28.0}] [expr {$XR+0.4}] [expr {$YR-27.5}]
-R metal4 [expr {$XR-0.6}] [expr {$YR-28.2}] [expr {$XR+7.0}] [expr {$YR-26.8}]
-R metal4 [expr {$XR+3.0}] [expr {$YR-28.2}] [expr {$XR+7.0}] 126.0
+R metal4 [expr {$XR-0.6}] [expr {$YR-28.2}] [expr {$XR+2.2}] [expr {$YR-26.8}]
+R metal4 [expr {$XR+1.2}] [expr {$YR-28.2}] [expr {$XR+2.2}] 107.0
+R metal4 233.0 106.0 237.0 126.0                ;# RZM up to the Cc top plates' strip
 # Rz ring (VSS): via1 on its left side, m2 down to the VSS bus
 set xr [expr {$XR-0.74}]
 V via1 [expr {$xr-0.13}] [expr {$YR-20.0}] [expr {$xr+0.13}] [expr {$YR+20.0}]
@@ -464,6 +465,7 @@ V via2 36.5 1.0 57.5 3.4
 #   row N1 (y 82):  MNF MRNF | pull and replica outputs, the same pattern: MNOR x 9 (gates NF)
 #                   and MRNOO x 9 (gates NFR)
 #   row N2 (y 46):  MRCG MRNS MRNO | MCG MNS MNO | MNOV x 11 (4/2), under CSL (50 x 50 MIM)
+#   east of CSL:    CSLR (50 x 50 MIM, SLR to VSS), CVB (32 x 32, VB to VSS) under it
 #   row N3 (y 22):  MRN (2/2) | MRB1 and MRB2 (30/2 each, 3 fingers of 10/2 each)
 #   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) |
 #                   MRQ x 4 and MRPQ (1/2, one diffusion: MRQ's 4/2 by finger count) |
@@ -536,6 +538,26 @@ V via1 192.045 48.17 192.305 48.43
 Vc via2 192.175 48.3
 Vc via3 192.175 48.3
 R metal4 191.9 48.04 192.45 54.8
+# CSLR: CSL's twin, east of it at the same height, top plate (m4) SLR, bottom plate (m3) VSS.
+# CVB (32 x 32) under it, top plate VB, bottom plate VSS: the two plates are one m3 sheet that
+# stops 1.3 um above the VSS bus (capm.2b) and meets it through m2, as CT does.
+set XSR 245.5; set YCB 30.0
+dev cap_mim_m3_1 $XSR 79.5 w 50 l 50
+dev cap_mim_m3_1 $XSR $YCB w 32 l 32
+R metal3 240.0 [expr {$YCB+15.0}] [expr {$XSR+16.93}] 55.0
+R metal3 [expr {$XSR-16.93}] 5.3 [expr {$XSR+16.93}] [expr {$YCB-15.0}]
+R metal2 [expr {$XSR-16.93}] 0.8 [expr {$XSR+16.93}] 7.3
+V via2 [expr {$XSR-16.4}] 5.6 [expr {$XSR+16.4}] 7.0
+V via2 [expr {$XSR-16.4}] 1.0 [expr {$XSR+16.4}] 3.4
+# SLR: MRNS/MRNO pads up to m3 (stacked vias), east under CSL's plate (1.75 um below it) and
+# up to CSLR's top plate in m4
+R metal1 173.1 [expr {$YN2+2.005}] 174.25 [expr {$YN2+2.6}]
+V via1 173.545 48.17 173.805 48.43
+Vc via2 173.675 48.3
+R metal3 173.425 48.04 173.925 52.55
+R metal3 173.425 52.05 221.25 52.55
+Vc via3 221.0 52.3
+R metal4 220.75 52.1 221.25 55.2
 # Track extensions (m2) and net columns (m3, with via2 onto the tracks they serve)
 H 97.9 71.8 161.0                               ;# VIN under row P1
 foreach x {81.25 128.0 145.0} { R metal2 [expr {$x-0.5}] 97.7 [expr {$x+0.5}] 108.6 } ;# up to the VIN bus
@@ -546,7 +568,7 @@ H 88.1 109.75 116.0; H 79.1 109.75 118.2; col 110.0 60.0 88.1 {60.0 79.1 88.1} ;
 R metal2 2.0 59.7 110.25 60.3; V via2 2.4 59.8 3.1 60.2                 ;# D1 west to the D1 line
 H 86.5 111.0 125.25; col 125.0 86.5 111.0 {86.5}                       ;# GATE, into the bus
 H 78.3 150.0 151.8; col 151.5 78.3 106.5 {78.3 87.3}; Vc via3 151.5 106.5
-R metal4 151.2 106.0 237.0 107.0                                      ;# RZM, east to Rz
+R metal4 151.2 106.0 [expr {$XR+2.2}] 107.0                           ;# RZM, east to Rz
 H 85.7 [expr {$xNF-0.25}] 114.6; H 79.1 [expr {$xNF-0.25}] 100.4; col $xNF 33.2 97.1 {33.2 79.1 85.7 97.1} ;# NF
 H 33.2 42.555 [expr {$xNF+0.25}]                                       ;# NF west to MTB2
 H 35.4 35.3 187.25; col 187.0 35.4 48.12 {35.4 48.12}                  ;# SL from row N2 to MTB1
@@ -559,7 +581,8 @@ H 40.8 [expr {$xPFR-0.26}] 168.2;  col $xPFR 40.8 96.3 {40.8 96.3}      ;# PFR
 H 39.2 [expr {$xPF-0.26}] 178.6;   col $xPF 39.2 97.1 {39.2 97.1}       ;# PF
 H 38.4 161.75 185.4; col 162.0 38.4 95.5 {38.4 95.5}                   ;# PU
 H 40.0 162.95 175.1; col 163.2 40.0 94.7 {40.0 94.7}                   ;# PUR
-H 50.5 [expr {$xVB-0.26}] 179.7;   col $xVB 14.6 50.5 {14.6 50.5}       ;# VB
+H 50.5 [expr {$xVB-0.26}] 224.26;  col $xVB 14.6 50.5 {14.6 50.5}       ;# VB
+Vc via2 224.0 50.5; Vc via3 224.0 50.5; wire metal4 0.6 {224.0 50.5 233.0 50.5 233.0 45.5} ;# VB on to CVB
 H 18.6 67.7 [expr {$xPR+0.26}];    col $xPR 13.0 97.1 {13.0 18.6 97.1}  ;# PR
 H 15.4 106.5 115.83; H 14.6 81.5 137.45; H 13.8 113.45 121.1           ;# VSS, VB, SL2 of row N4
 H 13.0 [expr {$xPR-0.26}] 118.8; H 12.2 141.6 155.555                  ;# PR, PQ of row N4
@@ -583,7 +606,8 @@ H 81.1 64.7 68.8; Vc via2 65.0 81.1; Vc via3 65.0 81.1; R metal4 33.0 89.5 65.3 
 
 # ------------------------------------------------------------------ 8. buses and ports
 # GATE bus (m3) over the VIN bus (m2): the bus's capacitance goes to VIN, not to the substrate.
-R metal3 [expr {$XM-0.8}] 109.0 [expr {$XR+0.8}] 112.0     ;# GATE bus
+R metal3 [expr {$XM-0.8}] 109.0 226.0 112.0    ;# GATE bus
+R metal3 225.0 110.5 [expr {$XR+0.8}] 111.5     ;# on to Rz past CSLR, narrow: no VIN under it
 R metal2 17.0 108.5 226.0 112.5               ;# VIN bus, down from the VIN trunk
 R metal2 17.0 108.5 23.0 117.5
 V via2 17.5 113.8 22.5 116.0

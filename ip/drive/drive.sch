@@ -335,3 +335,11 @@ C {lab_pin.sym} 1240 1760 0 0 {name=lMTB2g lab=NF}
 C {lab_pin.sym} 1280 1790 0 0 {name=lMTB2s lab=VSS}
 C {lab_pin.sym} 1280 1760 0 0 {name=lMTB2b lab=VSS}
 T {MTB2 2 x MNF into the ota tail while VIN falls} 1300 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1760 0 0 {name=CSLR W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1680 1730 0 0 {name=lCSLRt lab=SLR}
+C {lab_pin.sym} 1680 1790 0 0 {name=lCSLRb lab=VSS}
+T {CSLR CSL's twin on the replica's sense node, to VSS: both sense nodes settle alike at a mode change} 1720 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1760 0 0 {name=CVB W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 1730 0 0 {name=lCVBt lab=VB}
+C {lab_pin.sym} 2100 1790 0 0 {name=lCVBb lab=VSS}
+T {CVB ~2 pF on VB: its step at a mode change spreads over ~20 us, no kick at the gate} 2140 1800 0 0 0.16 0.16 {}
