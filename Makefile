@@ -6,11 +6,11 @@
 #   make signoff                      the whole sign-off of every configuration
 #   make layout                       the drawn core (Magic, layout/core.tcl) -> build/layout/,
 #                                     and its schematic build/netlist/core.spice
-#   make layout-png                   docs/core_layout.png from build/layout/core.gds
+#   make layout-png                   doc/core_layout.png from build/layout/core.gds
 #   make model                        the Verilog-A model (model/bunker_rail.va, openvaf)
 #                                     -> build/model/bunker_rail.osdi
 #   make records                      long model records beside transistor points -> build/records/
-#   make plots                        the datasheet's plots: signoff sim runs -> build/plots/, docs/plots/*.png
+#   make plots                        the datasheet's plots: signoff sim runs -> build/plots/, doc/plots/*.png
 CELLS  := lshift bias ota pass drive divider taptree bor
 NETS   := $(CELLS:%=build/netlist/%.spice)
 BENCH  ?= whole
@@ -68,7 +68,7 @@ build/netlist/core.spice: build/netlist/ota.spice build/netlist/pass.spice build
 	cat $^ > $@
 
 layout-png: build/layout/core.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/core.gds docs/core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
 # The model: compiled from source, loaded by [spice] osdi and by the model bench's own runs.
 model: build/model/bunker_rail.osdi
@@ -76,23 +76,23 @@ build/model/bunker_rail.osdi: model/bunker_rail.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Long records of the model beside transistor points (model/records.py, docs/records.md); too
+# Long records of the model beside transistor points (model/records.py, doc/records.md); too
 # long for CI. build/records/ is emptied first; it fails if any run, point or figure failed.
 .PHONY: records
 records: model netlists layout
 	python3 model/records.py build/records
 
-# The datasheet's plots (docs/plots.py -> docs/plots/*.png) from fresh signoff sim runs in
+# The datasheet's plots (doc/plots.py -> doc/plots/*.png) from fresh signoff sim runs in
 # build/plots/, one folder for each call. signoff sim exits 1 when a row is missed (the pending
-# rows), so its status is not the verdict here: docs/plots.py draws a run only if its post
+# rows), so its status is not the verdict here: doc/plots.py draws a run only if its post
 # printed its figures, and fails on any run, file or figure that is missing or wrong. The
 # model's records are drawn too where build/records/ holds them (make records).
 PLOTS_RUNS = build/plots/tran build/plots/loop build/plots/noise build/plots/model
 .PHONY: plots
 plots: netlists layout model
 	python3 -m pip install -q --no-cache-dir matplotlib==3.9.2
-	signoff sim $(CONFIG) ramp loadstep release startup linestep psrr codes --corner tt,ss_cold,ff_hot --out build/plots/tran || echo "plots: signoff sim exited non-zero (a missed row or a failed run; docs/plots.py checks each run)"
+	signoff sim $(CONFIG) ramp loadstep release startup linestep psrr codes --corner tt,ss_cold,ff_hot --out build/plots/tran || echo "plots: signoff sim exited non-zero (a missed row or a failed run; doc/plots.py checks each run)"
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at iload=0,1e-3 --out build/plots/loop || echo "plots: signoff sim exited non-zero (see above)"
 	signoff sim $(CONFIG) noise --corner tt --at iload=1e-4,1e-3 --out build/plots/noise || echo "plots: signoff sim exited non-zero (see above)"
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model || echo "plots: signoff sim exited non-zero (see above)"
-	python3 docs/plots.py $(PLOTS_RUNS)
+	python3 doc/plots.py $(PLOTS_RUNS)

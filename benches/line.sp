@@ -12,7 +12,8 @@ rin vsup VIN 1
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
 * load, collapsing below ~0.2 V as VIN starts at 0
 bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
-.csparam tstop={tev + trec}
+.param trec_used={trec}
+.csparam tstop={tev + trec_used}
 .control
 set num_threads=1
 set wr_singlescale

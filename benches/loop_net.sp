@@ -32,9 +32,11 @@ XCL19 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XCL20 VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 * load, collapsing below ~0.2 V: the sleep deck reaches its operating point by a power-up
 bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
-.nodeset v(NBIAS)=0.6 v(VOUT)=1.8 v(FBT)=1.2 v(FBO)=1.2
 .control
 set num_threads=1
+* operating point by a 4 ms power-up, supplies ramped over 1 ms: the level shifter, the
+* flag and the bias have more than one DC state, and Newton from a guess found wrong ones
+optran 0 0 0 1u 4m 1m
 set wr_singlescale
 set wr_vecnames
 op

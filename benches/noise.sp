@@ -2,7 +2,7 @@
 * default; the plots run 100 uA and 1 mA with --at iload=1e-4,1e-3).
 * This is small-signal noise at the operating point (.noise, 10 Hz to 1 MHz): ngspice's
 * devices are silent in a transient, so no transient bench shows noise. The operating point
-* is guided by .nodeset to the running state of the bias, as in the psrr bench, and
+* comes from a power-up (optran), as in the psrr bench, and
 * benches/post.py noise fails unless VOUT at that point lies within 5% of 1.80 V.
 * The bench's own resistors (VIN 1 ohm, VREF 10 kohm, TRIM 1 kohm) are made noiseless:
 * the figure is the macro's own noise with a noiseless VREF (the 10 kohm would add its
@@ -27,10 +27,12 @@ vin vsup 0 dc {vdd} ac 1
 rin vsup VIN 1
 .include benches/pins_code16.sp
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
-iload VOUT 0 {iload}
-.nodeset v(xdut.NBIAS)=0.6 v(VOUT)=1.8 v(xdut.FB)=1.2
+* load, collapsing below ~0.2 V: the operating point comes from a power-up
+bload VOUT 0 i = {iload} * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control
 set num_threads=1
+* operating point by a 4 ms power-up, supplies ramped over 1 ms (several DC states)
+optran 0 0 0 1u 4m 1m
 set wr_singlescale
 set wr_vecnames
 option sparse

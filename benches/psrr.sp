@@ -1,17 +1,16 @@
-* psrr: ac 1 in series with VIN (the VIN source carries it), 1 mA load, VIN = {vdd}.
-* Operating point guided by .nodeset to the running bias; benches/post.py psrr fails unless
-* VOUT at that point lies within 5% of 1.80 V, then prints psrr_100_db and psrr_1k_db as
-* -20 log10 abs(vout/vin_ac).
+* psrr: ac 1 in series with VIN, 1 mA load, VIN = {vdd}
 .include ip/core.spice
 .include ip/bunker_rail.spice
 vin vsup 0 dc {vdd} ac 1
 rin vsup VIN 1
 .include benches/pins_code16.sp
 xdut VIN VOUT 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N bunker_rail
-iload VOUT 0 1m
-.nodeset v(xdut.NBIAS)=0.6 v(VOUT)=1.8 v(xdut.FB)=1.2
+* load, collapsing below ~0.2 V: the operating point comes from a power-up
+bload VOUT 0 i = 1m * 0.5 * (1 + tanh((v(VOUT) - 0.2) / 0.03))
 .control
 set num_threads=1
+* operating point by a 4 ms power-up, supplies ramped over 1 ms (several DC states)
+optran 0 0 0 1u 4m 1m
 set wr_singlescale
 set wr_vecnames
 op

@@ -468,8 +468,8 @@ V via2 36.5 1.0 57.5 3.4
 #   east of CSL:    CSLR (50 x 50 MIM, SLR to VSS), CVB (32 x 32, VB to VSS) under it
 #   row N3 (y 22):  MRN (2/2) | MRB1 and MRB2 (30/2 each, 3 fingers of 10/2 each)
 #   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) |
-#                   MRQ x 4 and MRPQ (1/2, one diffusion: MRQ's 4/2 by finger count) |
-#                   MSWQ (2/1) | MRNQ (1/2) | MRNQS (2/16)
+#                   MRQ x 2 and MRPQ (1/2, one diffusion: MRQ's 2/2 by finger count) |
+#                   MSWQ (2/1) | MRNQ (0.42/2) | MRNQS (2/16)
 #   beside the tail: MTB1 (8/2 as 2 x 4/2), MTB2 (2/2 as 2 x 1/2), gates SL and NF from here
 #
 # The output rows (P2, N1) put each output unit (the gate's and RZM's) beside a replica unit
@@ -522,10 +522,10 @@ mos nfet 69.0 $YN3 2 2 {PR VSS} {NBIAS} l {VSS 19.4 PR 18.6} {NBIAS 24.8}       
 set YN4 19.5
 mos nfet 113.0 $YN4 2 1 {VSS SL2} {SLP} l {VSS 15.4 SL2 13.8} {SLP 25.6}              ;# MSWL
 mos nfet 118.6 $YN4 7 2 {SL2 PR SL2} {NBIAS NBIAS} l {SL2 13.8 PR 13.0 VSS 15.4} {NBIAS 24.8} ;# MRNL
-mos pfet 136.1 $YN4 1 2 {VIN VB VIN VB VIN PQ} {PQ PQ PQ PQ PQ>} r \
-    {VIN 11.4 VB 14.6 PQ 12.2} {}                                                       ;# MRQ x 4, MRPQ
+mos pfet 138.39 $YN4 1 2 {VIN VB VIN PQ} {PQ PQ PQ>} r \
+    {VIN 11.4 VB 14.6 PQ 12.2} {}                                                       ;# MRQ x 2, MRPQ
 mos nfet 147.1 $YN4 2 1 {VSS QS} {SLPN} l {VSS 15.4 QS 13.8} {SLPN 25.6}              ;# MSWQ
-mos nfet 151.555 $YN4 1 2 {QS PQ} {NBIAS} r {VSS 15.4 QS 13.8 PQ 12.2} {NBIAS 24.8}   ;# MRNQ
+mos nfet 151.555 $YN4 0.42 2 {QS PQ} {NBIAS} r {VSS 15.4 QS 13.8 PQ 12.2} {NBIAS 24.8}   ;# MRNQ
 mos nfet 163.51 $YN4 2 16 {PQ VSS} {NBIAS} r {VSS 15.4 PQ 12.2} {NBIAS 24.8}          ;# MRNQS
 # CSL: one 50 x 50 um MIM, top plate (m4) SL, bottom plate (m3) VIN, up into the VIN bus
 dev cap_mim_m3_1 192.0 79.5 w 50 l 50
@@ -589,7 +589,7 @@ H 13.0 [expr {$xPR-0.26}] 118.8; H 12.2 141.6 155.555                  ;# PR, PQ
 H 15.4 145.6 176.85; col 176.6 2.0 42.4 {15.4 42.4}                    ;# VSS of MSWQ..MRNQS, row N2
 col 145.6 10.0 25.6 {10.0 25.6}; H 25.6 145.35 147.29                  ;# SLPN of MSWQ
 H 13.8 147.555 150.6                                                   ;# QS, MSWQ to MRNQ
-H 11.4 130.18 144.75; col 144.5 11.4 97.9 {11.4 97.9}                  ;# VIN of MRQ, MRPQ
+H 11.4 134.76 144.75; col 144.5 11.4 97.9 {11.4 97.9}                  ;# VIN of MRQ, MRPQ
 H 24.8 118.4 163.7; Vc via2 121.7 24.8; Vc via3 121.7 24.8             ;# NBIAS of row N4
 H 25.6 110.25 113.2; col 110.5 8.7 25.6 {8.7 25.6}                     ;# SLP of MSWL
 R metal2 0.0 8.4 110.75 9.0                                           ;# SLP west to the left edge

@@ -1,4 +1,4 @@
-"""Picture of the drawn core (generated): build/layout/core.gds -> docs/core_layout.png.
+"""Picture of the drawn core (generated): build/layout/core.gds -> doc/core_layout.png.
 
 The PNG is generated from the GDS that `make layout` writes; never edit it by hand, remake it
 with `make layout-png`. Headless: KLayout's LayoutView with the kit's layer colours
@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "docs/core_layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 width, height = 900, 970  # pixels; the core is about 262 x 281 um
 

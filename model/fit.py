@@ -8,7 +8,7 @@ returns the parameters of one part of the model's equations:
   pass device   I = is (F(vp) - F(vp - vsd)) (1 + lambda |vsd|)  fit_pass(vsg, vsd, i, ut)
                 vp = (vsg - vt0 + sigma vsd) / np, F(x) = ln^2(1 + exp(x / 2UT))
   gate node     Y = G + jw Ct + jw Cc / (1 + jw Rz Cc)         fit_gate_admittance(f, y)
-  gate drive    I = K jw / (1 + jw taud), one pole shared      fit_drive(f, {node: i})
+  gate drive    I = jw (K / (1 + jw taud) + Cd), one pole shared   fit_drive(f, {node: i})
   divider       k(c) = k16 - seg (c - 16)                      fit_divider(codes, k)
   sleep         the first stage, divider and quiescent laws again,
                 from the block benches in sleep                fit_sleep(data, active)
@@ -233,43 +233,53 @@ def fit_gate_admittance(f, y):
 
 # ---------------------------------------------------------------- gate drive (AC)
 
-def fit_drive(f, currents):
-    """Slope gains K (F) into each node and the sensor's pole taud (s), shared.
+def drive_current(f, k, cd, taud):
+    """The model's slope drive into one node per volt of VIN: jw (K / (1 + jw taud) + Cd)."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    return 1j * w * (k / (1 + 1j * w * taud) + cd)
+
+
+def fit_drive(f, currents, name="drive"):
+    """Slope gains K (F), direct terms Cd (F) into each node and the sensor's pole taud (s).
 
     currents: {node: complex array}, the drive's current into each node per volt of VIN at
     each frequency f (the bench removes the capacitors' and the pass device's own currents).
-    Law: I = K jw / (1 + jw taud). Returns {"taud": s, "k": {node: F}, "rms_rel": ...}.
+    Law: I = jw (K / (1 + jw taud) + Cd). K passes the slope sensor, whose pole is shared;
+    Cd is the node's current with VIN that bypasses the sensor (the output mirrors' diode
+    nodes lagging VIN, the nodes' own capacitance), flat in the band. name labels the errors
+    (drive, sleep drive). Returns {"taud": s, "k": {node: F}, "cd": {node: F}, "rms_rel"}.
     """
     if not currents:
-        raise FitError("drive: no node currents")
+        raise FitError(f"{name}: no node currents")
     names = list(currents)
     f = _arrays(f, n_min=4)[0]
     ys = [_arrays(currents[n], n_min=4)[0] for n in names]
     if any(y.size != f.size for y in ys):
-        raise FitError("drive: arrays differ in length")
-    w = 2 * np.pi * f
+        raise FitError(f"{name}: arrays differ in length")
+    n = len(ys)
     scale = max(max(np.max(np.abs(y)) for y in ys), 1e-30)
-    k0 = [float(np.real(y[0] / (1j * w[0]))) for y in ys]
+    k0 = [float(np.real(y[0] / (2j * np.pi * f[0]))) * 1e12 for y in ys]
 
     def res(q):
-        tau = q[0] * 1e-6
         out = []
-        for kk, y in zip(q[1:], ys):
-            d = (kk * 1e-12 * 1j * w / (1 + 1j * w * tau) - y) / scale
+        for kk, cd, y in zip(q[1:1 + n], q[1 + n:], ys):
+            d = (drive_current(f, kk * 1e-12, cd * 1e-12, q[0] * 1e-6) - y) / scale
             out += [d.real, d.imag]
         return np.concatenate(out)
 
     best = None
     for tau0 in (1.0, 10.0, 100.0, 1000.0):
-        sol = least_squares(res, [tau0] + [k * 1e12 for k in k0],
-                            bounds=([1e-4] + [-1e4] * len(ys), [1e5] + [1e4] * len(ys)))
+        sol = least_squares(res, [tau0] + k0 + [0.0] * n,
+                            bounds=([1e-4] + [-1e4] * 2 * n, [1e5] + [1e4] * 2 * n))
         if best is None or sol.cost < best.cost:
             best = sol
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     if rms > 0.15:
-        raise FitError(f"drive: one-pole law misses the data by {rms:.3f} (relative rms)")
+        raise FitError(f"{name}: one pole and direct terms miss the data by {rms:.3f} "
+                       "(relative rms)")
     return {"taud": float(best.x[0] * 1e-6),
-            "k": {n: float(k * 1e-12) for n, k in zip(names, best.x[1:])},
+            "k": {m: float(k * 1e-12) for m, k in zip(names, best.x[1:1 + n])},
+            "cd": {m: float(c * 1e-12) for m, c in zip(names, best.x[1 + n:])},
             "rms_rel": rms}
 
 
@@ -422,28 +432,46 @@ def undershoot_err_pct(model_mv, transistor_mv):
 # The model's parameters, in the order of model/bunker_rail.va.
 PARAMS = ("gm1", "ilim", "ro1", "vsg1", "is", "vt0", "np", "sigma", "lambda",
           "rz", "cc", "cgs", "cgd", "cl", "k16", "seg", "rdiv", "vtrim", "vtw",
-          "kg", "kr", "ko", "taud", "iq",
+          "kg", "kr", "ko", "taud", "cdg", "cdr", "cdo", "iq",
           "gm1s", "ilims", "ro1s", "vsg1s", "rdivs", "iqs", "kgs", "krs", "kos", "tauds",
+          "cdgs", "cdrs", "cdos",
           "rflag", "rflags", "kt0", "kt3", "tdg", "tdr", "vrok", "vrw", "vcw", "rbo")
+# The drive's direct terms came after its one-pole law; a set without them is that law.
+OPTIONAL = {"cdg": 0.0, "cdr": 0.0, "cdo": 0.0, "cdgs": 0.0, "cdrs": 0.0, "cdos": 0.0}
 
 
 def model_card(params: Mapping[str, float], name: str = "brm") -> str:
-    """A .model line of the model with every parameter (fails on a missing or non-finite one)."""
-    missing = [p for p in PARAMS if p not in params]
+    """A .model line of the model with every parameter (fails on a missing or non-finite one;
+    an OPTIONAL one missing is written as its default)."""
+    full = _complete(params)
+    body = " ".join(f"{p}={full[p]:.9g}" for p in PARAMS)
+    return f".model {name} bunker_rail {body}"
+
+
+def _complete(params: Mapping[str, float]) -> Dict[str, float]:
+    missing = [p for p in PARAMS if p not in params and p not in OPTIONAL]
     if missing:
         raise FitError(f"model card: missing {', '.join(missing)}")
-    bad = [p for p in PARAMS if not math.isfinite(float(params[p]))]
+    full = {p: params[p] if p in params else OPTIONAL[p] for p in PARAMS}
+    bad = []
+    for p, v in full.items():
+        try:
+            full[p] = float(v)
+        except (TypeError, ValueError):
+            bad.append(p)
+            continue
+        if not math.isfinite(full[p]):
+            bad.append(p)
     if bad:
         raise FitError(f"model card: non-finite {', '.join(bad)}")
-    body = " ".join(f"{p}={float(params[p]):.9g}" for p in PARAMS)
-    return f".model {name} bunker_rail {body}"
+    return full
 
 
 def write_params(path, params: Mapping[str, float], meta: Mapping[str, object]):
     """Write the parameters and where they came from (corner, temperature) as JSON."""
-    model_card(params)      # refuses an incomplete set
+    full = _complete(params)        # refuses an incomplete set
     with open(path, "w") as fh:
-        json.dump({"meta": dict(meta), "params": {p: float(params[p]) for p in PARAMS}}, fh, indent=1)
+        json.dump({"meta": dict(meta), "params": full}, fh, indent=1)
 
 
 def read_params(path, corner=None, temp=None):

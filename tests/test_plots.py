@@ -1,5 +1,5 @@
-"""Known-answer tests of the noise figures (benches/post.py noise) and of docs/plots.py's
-reading and measuring helpers. Matplotlib is not needed: docs/plots.py imports it only to draw."""
+"""Known-answer tests of the noise figures (benches/post.py noise) and of doc/plots.py's
+reading and measuring helpers. Matplotlib is not needed: doc/plots.py imports it only to draw."""
 import importlib.util
 import math
 import os
@@ -14,7 +14,7 @@ import measure as m  # noqa: E402
 import post  # noqa: E402
 
 _had_mpl = "matplotlib" in sys.modules
-_spec = importlib.util.spec_from_file_location("plots", os.path.join(HERE, "..", "docs", "plots.py"))
+_spec = importlib.util.spec_from_file_location("plots", os.path.join(HERE, "..", "doc", "plots.py"))
 plots = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(plots)
 
@@ -208,7 +208,7 @@ def test_post_noise_missing_spectrum_fails(tmp_path, monkeypatch):
         _post_noise(tmp_path, monkeypatch)
 
 
-# ------------------------------------------------------------------ docs/plots.py: finding runs
+# ------------------------------------------------------------------ doc/plots.py: finding runs
 
 @pytest.mark.parametrize("name,want", [
     ("tt", ("tt", {})),
@@ -266,7 +266,7 @@ def test_run_roots(tmp_path):
         plots.run_roots([str(tmp_path / "absent")])
 
 
-# ------------------------------------------------------------------ docs/plots.py: measuring
+# ------------------------------------------------------------------ doc/plots.py: measuring
 
 def test_wave_short_record_fails(tmp_path):
     with open(tmp_path / "r.dat", "w") as fh:
@@ -328,7 +328,7 @@ def test_codes_curve(tmp_path):
         plots.codes_curve(tmp_path)
 
 
-# ------------------------------------------------------------------ docs/plots.py: records
+# ------------------------------------------------------------------ doc/plots.py: records
 
 def _psrr_csv(path, rows):
     path.write_text("corner,iload_a,source,frequency_hz,psrr_db\n" +
@@ -417,7 +417,7 @@ def test_records_state(tmp_path, capsys):
     assert plots.records_state(tmp_path, asked=True) is True
 
 
-# ------------------------------------------------------------------ docs/plots.py: run checks
+# ------------------------------------------------------------------ doc/plots.py: run checks
 
 def test_run_figures(tmp_path):
     (tmp_path / "post.log").write_text("psrr_100_db = 69.1963\npsrr_1k_db = 46.9789\n\n")

@@ -34,7 +34,7 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=PR}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=PR}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VIN}
 T {MRP PMOS diode of the leaker bias; PR biases the leaker MLK} 460 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MRQ L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MRQ L=2 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=VIN}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=PQ}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=VB}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VIN}
-T {MRQ 4 x MRPQ: ~50 nA into the VB stack in active, 1/8 of it in sleep} 880 40 0 0 0.16 0.16 {}
+T {MRQ two fingers of MRPQ's 1/2: ~45 nA into the VB stack in active} 880 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=MRB1 L=2 W=30 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,7 +281,7 @@ C {lab_pin.sym} 400 1540 0 0 {name=lMSWLg lab=SLP}
 C {lab_pin.sym} 440 1570 0 0 {name=lMSWLs lab=VSS}
 C {lab_pin.sym} 440 1540 0 0 {name=lMSWLb lab=VSS}
 T {MSWL source switch of MRNL, on in sleep} 460 1580 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=MRNQ L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=MRNQ L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 860 1510 0 0 {name=lMRNQd lab=PQ}
 C {lab_pin.sym} 820 1540 0 0 {name=lMRNQg lab=NBIAS}
 C {lab_pin.sym} 860 1570 0 0 {name=lMRNQs lab=QS}
 C {lab_pin.sym} 860 1540 0 0 {name=lMRNQb lab=VSS}
-T {MRNQ ~10 nA from NBIAS: the slope path's idle in active mode, off in sleep} 880 1580 0 0 0.16 0.16 {}
+T {MRNQ minimum width: with MRNQS ~22 nA, the slope path's idle in active mode} 880 1580 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1540 0 0 {name=MRPQ L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -298,7 +298,7 @@ C {lab_pin.sym} 1280 1510 0 0 {name=lMRPQs lab=VIN}
 C {lab_pin.sym} 1240 1540 0 0 {name=lMRPQg lab=PQ}
 C {lab_pin.sym} 1280 1570 0 0 {name=lMRPQd lab=PQ}
 C {lab_pin.sym} 1280 1540 0 0 {name=lMRPQb lab=VIN}
-T {MRPQ PMOS diode for MRQ; a quarter of MRQ keeps this leg at ~12 nA} 1300 1580 0 0 0.16 0.16 {}
+T {MRPQ PMOS diode for MRQ, the finger MRQ repeats} 1300 1580 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1760 0 0 {name=MSWQ L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

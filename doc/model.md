@@ -196,7 +196,7 @@ gm1s ro1s falls from 62 at tt to 18 at ff_hot.
 - **The pass law at ff_hot** fits lambda at its bound (0) with sigma +0.008: at 5.5 V and
   125 C the VSD dependence is carried by the DIBL term; the EKV rms error is 0.056 in ln I.
 - As before: the pass law is fitted in ln I, so its output conductance at VOUT 1.8 V is off by
-  up to 2x near 1 mA (PSRR below 1 kHz, docs/records.md); the drive's slope path is linear
+  up to 2x near 1 mA (PSRR below 1 kHz, doc/records.md); the drive's slope path is linear
   with one pole; the first stage has no internal pole; Cgs, Cgd, Rz and Cc are constants.
 
 ## The second circuit fault

@@ -8,7 +8,7 @@ layer colours); not drawn by hand. The outlined rectangle is the transient gate 
 
 ## What is drawn where
 
-Every device of ota, pass and drive is drawn (306 PMOS and 73 NMOS fingers with the dummies,
+Every device of ota, pass and drive is drawn (304 PMOS and 73 NMOS fingers with the dummies,
 13 MIM units, one resistor). Each row is one device of the kit's generator with its guard ring;
 the script paints the straps, tracks and vias by hand. CSLR and CVB, east of CSL, moved Rz east
 of them and widened the core by 14.3 um (from 263.2 um; +5.4% in area); the height is unchanged.
@@ -36,7 +36,7 @@ run as m3 columns:
 | N1, y 82 | MNF MRNF / MNOR x 9 (gates NF) and MRNOO x 9 (gates NFR), the same order between two dummies: centroids 0.06 finger either side of the row's centre |
 | N2, y 46 | MRCG MRNS MRNO / MCG MNS MNO / MNOV x 11 (4/2), under CSL |
 | N3, y 22 | MRN (2/2) / MRB1 and MRB2 (30/2 each, 3 x 10/2 each, one diffusion) |
-| N4, y 19.5 | MSWL (2/1) / MRNL (14/2 as 2 x 7/2) / MRQ and MRPQ in one diffusion of five 1/2 fingers (MRQ four, so its 4/2 is set by finger count against MRPQ's one), its own n-well 2.5 um from MSWQ's ring / MSWQ (2/1) / MRNQ (1/2) / MRNQS (2/16), x 145..173: QS a track from MSWQ to MRNQ, PQ on from MRPQ, SLPN up an m3 column at x 145.6, VSS into the column at x 176.6 |
+| N4, y 19.5 | MSWL (2/1) / MRNL (14/2 as 2 x 7/2) / MRQ and MRPQ in one diffusion of three 1/2 fingers, strips VIN VB VIN PQ (MRQ two, so its 2/2 is set by finger count against MRPQ's one; the row kept its east end, so 4.6 um lie free west of it), its own n-well 2.5 um from MSWQ's ring / MSWQ (2/1) / MRNQ (0.42/2) / MRNQS (2/16), x 145..173: QS a track from MSWQ to MRNQ, PQ on from MRPQ, SLPN up an m3 column at x 145.6, VSS into the column at x 176.6 |
 
 Long nets: GATE runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3
 bus over the m2 VIN bus (y 109..112) as far as CSL, so its wiring capacitance goes mostly to VIN;

@@ -55,7 +55,7 @@ or from scratch decks of the blocks run with ngspice 45 during design.
      ideal stand-in bias, then ringing down to 1.39 V.
   2. Current-mode booster with smaller MPB devices: 2.11 V at tt (stand-in bias), 2.44 V
      with the real blocks and the 18/1 unit.
-  3. Feed-forward slope booster without dead band (docs/attempts/line_step_feedforward.diff):
+  3. Feed-forward slope booster without dead band (doc/attempts/line_step_feedforward.diff):
      1.91 / 1.91 / 1.92 V at tt / ss_cold / ff_hot on the first-cut unit, but startup t_171
      at ss_cold rose from 154 to 187 us; not merged.
 - Fix: the transient gate drive below (leaf cell drive).
@@ -117,7 +117,7 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   1.991 V. The rows stay in signoff/pending with their best figures.
 
 ## Line events at 125 C with slow devices (open, from the crossings)
-- Symptom: docs/crossings.md: on the extracted core the line bench at ss, 2.0 V, 125 C, 1 mA
+- Symptom: doc/crossings.md: on the extracted core the line bench at ss, 2.0 V, 125 C, 1 mA
   dips to 1.578 V and peaks at 2.022 V; linestep peaks at 2.028 V (limits 1.62 / 1.98 V).
   Kept as own rows line_dip_hot, line_peak_hot, line_step_peak_hot (tt and ss_cold at 125 C).
 - Cause (read from the crossing run's line.dat, ss_2v0_hot, 1 mA): through the first 1.2 us
@@ -162,7 +162,7 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
 
 ## Start-up under mismatch at ss_cold (previous design)
 - Symptom: startup t_171 at ss_cold over 20 mismatch samples: 121.6 to 212.7 us (sample 18
-  over the 200 us limit), with the 1 uA tail (docs/crossings.md, earlier record).
+  over the 200 us limit), with the 1 uA tail (doc/crossings.md, earlier record).
 - Cause: start-up is slew-limited (t_171 x I_tail ~ 100 to 120 us uA for every sample), and
   the tail follows the bias current's mismatch spread (0.71x to 1.15x at ss_cold).
 - Fix: 2 uA tail (see above); t_171 at ss_cold is now 80 us nominal.
@@ -196,3 +196,65 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
 - Fix: the bench's DC sweeps run without that line (the currents of the pass gate sweep
   agreed within 0.1% both ways, tt, 401 points); its AC and ramp runs keep signoff's
   .spiceinit. The bench takes ~45 s a corner.
+
+## Sleep loop's operating point found the wrong state
+- Symptom: the sleeploop bench's `.op` came out in active mode, or at VOUT 0.92 V at
+  ss_cold (gmin and source stepping failed), or at 1.9 to 2.0 V at 100 uA.
+- Cause: the level shifter, the flag and the bias each have more than one DC state; an
+  ideal 100 uA sink from t = 0 pulled VOUT negative in the operating point's own power-up.
+- Fix: the deck finds its operating point by a 4 ms transient with the supplies ramped over
+  1 ms (ngspice's optran), SLEEP high from t = 0; the load collapses below ~0.2 V as in the
+  transient decks; the post checks SLP / VIN at the operating point against the mode.
+
+## Sleep current at ff_hot over 1 uA, VOUT in sleep 0.76% low
+- Symptom: sleep bench at ff_hot: 1.046 uA and a sleep-minus-active shift of -0.76% at
+  100 uA (tt 0.64 uA, -0.22%).
+- Cause: the slope path's idle in sleep came from a narrow device (1.3/2) whose current
+  fell only 2 to 3 times when NBIAS fell eightfold; at 5.5 V and 125 C the push and pull
+  outputs idled at 40 to 53 nA, as much as the sleep tail, and their imbalance at the gate
+  and at D1, whose voltages part in sleep, set the offset.
+- Fix: MRNQ is switched off in sleep and a weak long device (MRNQS, 2/16) keeps ~1/20 of
+  the idle: 0.72 uA and VOUT within 0.5% at ff_hot (scratch, schematic). With no idle at
+  all the pull path is dead and a VIN fall in sleep took VOUT to -0.15 V.
+
+## Mode changes moved VOUT by tens of mV for up to 1 ms
+- Symptom: entering sleep at 10 uA, VOUT sagged to 1.75 V and came back in ~1 ms; leaving
+  it, VOUT rose to 1.83 V (1.865 V with the sleep idle switch) 10 us later, where the
+  wake-up load ramp starts, so wake_ramp_recovery read 1.7% (tt, schematic).
+- Cause: the sense node SL carries CSL (5 pF) and settles slowly at nA idles, while the
+  replica's sense node had almost no capacitance and followed VB at once; at the exit VB
+  stepped in ~2 us and kicked the push side.
+- Fix: CSLR on the replica's sense node, CVB on VB: 1.792 to 1.806 V at tt (scratch).
+
+## FB pole of the 7.2 Mohm string
+- Symptom: phase margin at ff_hot, no load, fell from 64.6 to 47.1 deg (scratch loop).
+- Cause: the string's ~1.6 Mohm at FB against FB's own ~0.2 pF.
+- Fix: CFF / CFB, twice FB's lower leg: 64.7 deg at ff_hot (scratch loop, schematic).
+
+## Tail boost at 3 x
+- Symptom: with the sensor's current copied 3 x into the tail, the no-load line dip at
+  ss_cold fell to 1.587 V (1.625 V at 2 x).
+- Cause: on the rise the boosted ota pulls the gate up faster than the drive's Miller
+  return can follow at no load.
+- Fix: 2 x.
+
+## Level shifter stayed in sleep as VOUT fell
+- Symptom: with SLEEP tied to VOUT, the shifter held sleep while VOUT fell to 0 (all
+  corners, scratch).
+- Cause: its VOUT-side latch holds its state without a supply-level reference.
+- Fix: the latch's set input is a NOR of SLEEP's complement and the flag's: the shifter
+  reads active whenever BOR_N is low, so a brown-out ends in active mode.
+
+## Line events in sleep (open)
+- Symptom: line bench in sleep, VIN 2.0 -> 5.5 -> 2.0 V in 10 us edges: VOUT 1.23 to
+  2.33 V; linestep in sleep: 2.1 to 2.3 V (schematic, scratch).
+- Cause: the sleep loop crosses over at ~1 kHz. On the rise the gate lags by ~10 mV in the
+  first microsecond (+35 uA at 100 uA into 100 pF); after the edge the pass moves from
+  near triode at 2.0 V to saturation at 5.5 V and needs a different gate voltage, which the
+  62 nA tail sets over ~100 us while VOUT sags.
+- Attempts recorded (scratch, schematic, tt at 100 uA unless said): (1) slope idle scaled
+  with the bias: 2.14 / 1.31 V (max / min); (2) the active idle kept in sleep: 2.06 /
+  1.47 V, and 0.74 uA sleep current at tt; (3) the tail boost from the sensor (1 x):
+  2.14 / 1.37 V; (4) the sleep idle on a weak long device (kept for Q4): 2.20 / 1.23 V,
+  0.65 V at ff_hot. The rows stay in signoff/pending; a faster sleep loop costs current
+  that Q4 does not leave.

@@ -59,7 +59,7 @@ gm, and ~0.1 to 0.4 mV at the input.
 
 The first cut used a 10/0.5 um unit. Its output slope was four times larger (M4:
 0.51 /V) and A1 was 37.5: sys_mv was +0.36 mV at tt but +3.9 mV at ff_hot, and the load
-recovery at ff_hot 1.07% (docs/failures.md).
+recovery at ff_hot 1.07% (doc/failures.md).
 
 Away from the balance point the offset follows the pass current: at no load the pass
 finger runs at 2/204 of M4's current density, at 1 mA at about 10 times it. Simulated
@@ -102,8 +102,73 @@ on the schematic as committed; they are not a sign-off figure.
   sys_mv +0.00 / -0.16 / +0.67 mV at tt / ss_cold / ff_hot (sign-off run on the schematic at
   f8b4c1d; +0.00 / -0.16 / +0.65 mV on the extracted core at 9fdbacf).
 - Tail: 2 uA (eight bias units). Start-up is slew-limited (t_171 x I_tail was 100 to
-  120 us uA over 20 mismatch samples with the 1 uA tail, docs/crossings.md); with 2 uA it
+  120 us uA over 20 mismatch samples with the 1 uA tail, doc/crossings.md); with 2 uA it
   takes 40 to 79 us. M3 and M4 are two pass unit fingers each, so M4 still carries 0.5 uA a
   finger, the pass finger's current at 100 uA: the balance condition holds as before.
 - Not covered: fast load events (release, 1 us load step) and the line rise at ff_hot; see
-  docs/failures.md and signoff/pending.
+  doc/failures.md and signoff/pending.
+
+## Sleep mode
+
+Sleep keeps the domain regulated up to 100 uA, so we scale every standing current of the
+loop by about the same factor and keep the loop's shape. The level shifter (ip/lshift)
+gives SLP and SLPN in the VIN domain; it has no static current and reads active until
+BOR_N is high, so the regulator starts and recovers from a brown-out in active mode.
+
+| part | active | sleep | how |
+|---|---|---|---|
+| bias | 0.25 uA a branch | 1/8 | RS1..RS28 (7 R, the same unit as R1..R4) switched in by MSR; V(NS) stays n UT ln K |
+| ota tail | 8 units, 2 uA | 2 units, ~62 nA | MTS opens the sources of M5C..H |
+| divider | 7.2 Mohm string + 1.05 Mohm bleeder, ~2 uA | string alone, ~0.25 uA | MBL opens the bleeder |
+| drive, leaker bias | MRN, ~50 nA | MRN + MRNL, ~50 nA | MRNL (7 x MRN) switched in by SLP (Q1) |
+| drive, slope path | MRNQ, sensor idle ~7 nA | MRNQS alone, ~1/20 | MSWQ opens MRNQ |
+| flag | ~70 nA | the same | its own sleep units (ip/bor) |
+
+- Loop. The tail falls to 1/32 and the pass device's minimum current to 1/8, so the
+  crossover falls to ~1 kHz while the output pole at no load falls to ~8 kHz; with
+  1/gm_pass ~150 kohm against Rz the zero lies in the right half plane near 30 kHz, far
+  above the crossover. The sleeploop bench shows 78 to 91 deg (rows sleep_phase_margin).
+- Divider. We chose one tapped string for both modes with a switched bleeder: one trim law,
+  and the flag's taps T0 and T3 carry current in both modes (Q3). The string's Thevenin
+  resistance at FB is ~1.6 Mohm, a pole near the crossover that cost 17 deg at ff_hot, no
+  load (scratch loop, schematic). CFF (42 x 42 um MIM, VOUT to FB) and CFB (25 x 25 um,
+  FB to VSS) make the divider capacitive above ~30 kHz, which gave the margin back.
+- Noise. The string's thermal noise at FB is sqrt(4kT x 1.6 Mohm) ~ 160 nV/rtHz, 1.5 x at
+  VOUT: the divider's share of the output noise grows from ~22 to ~57 uV rms (10 Hz to
+  100 kHz, estimate from the architecture's figures), less where CFF shunts it above its
+  corner. The noise bench gives the total (datasheet).
+- Mode changes. At nA idles the drive's sense node SL, which carries CSL (5 pF), settles
+  in ~0.1 to 1 ms while the replica's sense node followed at once, so on entering sleep
+  the replica's idle at D1 and the real one at the gate parted for ~1 ms: VOUT sagged
+  ~50 mV (scratch, tt). CSLR, a twin of CSL on the replica's node (to VSS, so the replica
+  still senses no slope), and CVB (~2 pF) on VB, which spreads the idle's step over ~20 us,
+  leave ~10 mV at tt (scratch, schematic).
+- Fast power-up (C1). During a 1 us ramp to 5.5 V the tap tree, supplied from VOUT, is
+  still off while VOUT is low, so FB lagged VOUT and the loop saw the overshoot late: 2.47 to
+  2.70 V (scratch, schematic of the landed design). CFF carries VOUT to FB at once; the
+  same ramp peaks at 1.85 to 1.92 V (scratch) and the rows fastup_peak hold it.
+- Tail boost. MTB1 and MTB2 copy the slope sensor's current (2 x) into the ota's tail on
+  a VIN rise or fall, so the loop corrects the drive's residual faster: the active line
+  rows at ff_hot and at 125 C, open since the drive landed, came inside 1.98 V in scratch
+  runs (schematic). At 3 x the no-load line dip at ss_cold fell to 1.59 V.
+
+## Trimmed spread over VIN and temperature
+
+The trim removes the offset at 27 C and 3.3 V; what is left is each die's drift. We ran 40
+mismatch samples of the whole macro at tt (scratch decks, schematic, op at 27 C / 3.3 V and
+at -40 / 125 C x 2.0 / 5.5 V, 100 uA) with and without the drive's idle (VB held off):
+
+| drive idle | sigma of the trimmed error at 125 C, 5.5 V | at -40 C, 2.0 V | worst of 40 |
+|---|---|---|---|
+| as designed | 0.139 % | 0.078 % | 0.379 % |
+| half | 0.079 % | 0.042 % | 0.286 % |
+| off | 0.005 % | 0.006 % | 0.138 % |
+
+The drive's push and pull idles and their replica at D1 cancel only on average: each of the
+38 output units mismatches by ~10% in weak inversion, and the residual, a few nA into the
+gate or D1, is read as offset through gm1. The idle grows ~3x from 27 to 125 C and with VIN
+at 5.5 V (the sensor's common-gate device sees VIN less a diode), so the residual the trim
+removed at 27 C / 3.3 V returns. Halving the idle halves the drift but lifts the line peaks
+at ff_hot by ~25 mV (scratch), and a lower idle broke the no-load line dips at tt and
+ss_cold; we kept the idle. Larger output units (sigma / sqrt(area)) are the mend that costs
+no speed; they change every row of the drive's layout and are left for its redraw.

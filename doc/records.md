@@ -9,8 +9,8 @@ fails if any run, point or figure fails.
 
 **The run.** `make records` at commit 397aeca. The working tree had uncommitted changes that
 these runs do not use: a noise bench and its plots (benches/noise.sp, benches/post.py,
-signoff/bunker_rail.toml, docs/plots.py, tests/test_plots.py), signoff/pending and
-docs/model.md. Wall time was 147 s on 8 cores. All six signoff calls exited 0. The summary
+signoff/bunker_rail.toml, doc/plots.py, tests/test_plots.py), signoff/pending and
+doc/model.md. Wall time was 147 s on 8 cores. All six signoff calls exited 0. The summary
 lists 0 failures.
 
 **What each figure is.** *Model*: the Verilog-A model run with .op, .dc and .ac. These are
@@ -168,7 +168,7 @@ grows with temperature (0.01, 0.04, 0.17 mV). At code 16 the difference is +0.01
 - Line regulation with parameters fitted at 2.0 or 5.5 V.
 - Codes at any VIN but 3.3 V.
 - Mismatch samples.
-- The loop (phase margin): docs/model.md compares it with the loop bench; it is not
+- The loop (phase margin): doc/model.md compares it with the loop bench; it is not
   repeated here.
 - Transients (start-up, line and load steps). The model has no start-up clamp, no
   zero-current state and no gate-drive limits, and no record here exercises them.
