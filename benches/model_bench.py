@@ -74,7 +74,7 @@ FLAG_T = (100e-6, 200e-6, 300e-6)       # taps below VREF at the first, above at
 FLAG_VREF_LO = 0.8
 FLAG_SWEEP = (300e-6, 1300e-6, 1400e-6, 2400e-6, 2500e-6)   # down, hold, up, hold
 VLOGIC_OUT = VOUT_HOLD    # the flag's and SLEEP's logic swing (the VOUT domain)
-F_DRIVE_MAX = 3e4         # the slope drive's one-pole fit stops here (above, Cc carries VIN)
+F_DRIVE_MAX = 3e4         # the slope drive's fit stops here (above, Cc carries VIN)
 
 # The ramps and AC runs use the .spiceinit that signoff gives its own decks. DC sweeps drop
 # its `ngbehavior=hsa`: under it every point of a sweep on the extracted core fell back to
@@ -486,13 +486,15 @@ def extract(r: Runner, vin: float, temp: float, vlogic: float) -> dict:
     f, ig, ir, io = bench_drive(r, vg_ac[1])
     w = 2 * np.pi * f
     cgd = max(g1["ct"] - g1["cgs"], 0.0)
-    # gate: source + drive = jw Cgd (gate against the still VOUT); the source delivers -i(vg)
+    # gate: source + drive = jw Cgd (gate against the still VOUT); the source delivers -i(vg).
+    # The pass device's gate answers VOUT with ~1.5 pF less than the Ct - Cgs taken here (its
+    # capacitances are not reciprocal); the fit's direct term cdg carries the difference
     drv_g = 1j * w * cgd + ig
     drv_r = 1j * w * g1["cc"] + ir      # rzm: source + drive = jw Cc
     gds = io[0].real
     # VOUT's source takes the pass device's gds current, Cc's and Cgd's, and the drive's
     drv_o = io - gds - 1j * w * (g1["cc"] + cgd)
-    drv = fit.fit_drive(f, {"g": drv_g, "r": drv_r, "o": drv_o})
+    drv = fit.fit_drive(f, {"g": drv_g, "r": drv_r, "o": drv_o}, name="drive")
     codes, k, idiv, taps = bench_divider(r, vin, vlogic)
     dv = fit.fit_divider(codes, k)
     if abs(taps["k_sleep"] - k[16]) > K_SLEEP_TOL * k[16]:
@@ -510,7 +512,7 @@ def extract(r: Runner, vin: float, temp: float, vlogic: float) -> dict:
         "cgd": max(ct - cgs, 0.0), "cl": cl, "k16": dv["k16"], "seg": dv["seg"],
         "rdiv": VOUT_HOLD / float(idiv[16]), "vtrim": vlogic / 2, "vtw": 0.02,
         "kg": drv["k"]["g"], "kr": drv["k"]["r"], "ko": drv["k"]["o"], "taud": drv["taud"],
-        "iq": iq,
+        "cdg": drv["cd"]["g"], "cdr": drv["cd"]["r"], "cdo": drv["cd"]["o"], "iq": iq,
     }
     sleep, sinfo = extract_sleep(r, vin, params, vg_ac[1], {"cgd": cgd, "cc": g1["cc"]}, taps)
     params.update(sleep)
@@ -544,9 +546,11 @@ def extract_sleep(r: Runner, vin: float, active: dict, vg_drive: float, caps: di
     f, ig, ir, io = bench_drive(r, vg_drive, sleep=True, name="sleep_drive")
     w = 2 * np.pi * f
     drv = fit.fit_drive(f, {"g": 1j * w * caps["cgd"] + ig, "r": 1j * w * caps["cc"] + ir,
-                            "o": io - io[0].real - 1j * w * (caps["cc"] + caps["cgd"])})
+                            "o": io - io[0].real - 1j * w * (caps["cc"] + caps["cgd"])},
+                        name="sleep drive")
     out.update({"kgs": drv["k"]["g"], "krs": drv["k"]["r"], "kos": drv["k"]["o"],
-                "tauds": drv["taud"]})
+                "tauds": drv["taud"], "cdgs": drv["cd"]["g"], "cdrs": drv["cd"]["r"],
+                "cdos": drv["cd"]["o"]})
     # the flag: its taps from the divider, its edges and VREF-present level from its own bench
     for n in ("kt0", "kt3"):
         if abs(taps[f"{n}_s"] - taps[f"{n}_a"]) > K_SLEEP_TOL * taps[f"{n}_a"]:

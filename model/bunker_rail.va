@@ -4,7 +4,7 @@
 // Continuous-time only (no cross, timer, transition, idtmod or absdelay).
 // Every parameter is fitted by benches/model_bench.py from block benches of the
 // transistors at one corner (extracted core, bias, divider, tap tree and flag); the defaults
-// below are the typical corner's fit (model bench on the circuit of commit aa3672d,
+// below are the typical corner's fit (model bench on the circuit of commit 1675e76,
 // 4 digits) and only keep the module self-contained.
 //
 // Equations, node by node (currents leave the first node of each branch;
@@ -34,8 +34,9 @@
 //   Miller      gate -- rz -- rzm -- cc -- VOUT;  cgs gate-VIN, cgd gate-VOUT
 //   load        cl VOUT-VSS (the macro's own 100 pF)
 //   gate drive  the VIN slope sensor: dVIN/dt through one pole (taud; tauds in sleep)
-//               pushes kg, kr, ko times it into gate, rzm and VOUT (zero while VIN is
-//               still, so it does not act on a load ramp)
+//               pushes kg, kr, ko times it into gate, rzm and VOUT; the direct terms
+//               cdg, cdr, cdo (cdgs, cdrs, cdos in sleep) push dVIN/dt itself (zero while
+//               VIN is still, so neither acts on a load ramp)
 //   quiescent   I(VIN -> VSS) = iq (bias, first stage and drive at idle)
 `include "constants.vams"
 `include "disciplines.vams"
@@ -46,20 +47,20 @@ module bunker_rail(VIN, VOUT, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SLEE
   electrical gate, rzm, sns, snss, flg;
 
   // first stage
-  parameter real gm1    = 1.819e-5 from (0:inf);  // S, differential transconductance
-  parameter real ilim   = 1.884e-6 from (0:inf);  // A, output current limit (tail)
-  parameter real ro1    = 6.559e6 from (0:inf);   // ohm, output resistance at the gate
-  parameter real vsg1   = 0.9721 from (0:inf);    // V, D1 below VIN (balance point)
+  parameter real gm1    = 1.843e-5 from (0:inf);  // S, differential transconductance
+  parameter real ilim   = 1.911e-6 from (0:inf);  // A, output current limit (tail)
+  parameter real ro1    = 7.137e6 from (0:inf);   // ohm, output resistance at the gate
+  parameter real vsg1   = 0.9728 from (0:inf);    // V, D1 below VIN (balance point)
   // pass device (204 fingers 18/1 um as one law)
-  parameter real is     = 0.001018 from (0:inf);  // A, specific current
-  parameter real vt0    = 1.069;                  // V, threshold (source-referred)
-  parameter real np     = 1.732 from (0.5:inf);   // slope factor
-  parameter real sigma  = -0.001734;              // DIBL: threshold drop per volt of VSD
-  parameter real lambda = 0.2047 from [0:inf);    // 1/V, channel-length modulation
+  parameter real is     = 0.001052 from (0:inf);  // A, specific current
+  parameter real vt0    = 1.071;                  // V, threshold (source-referred)
+  parameter real np     = 1.744 from (0.5:inf);   // slope factor
+  parameter real sigma  = -0.002847;              // DIBL: threshold drop per volt of VSD
+  parameter real lambda = 0.232 from [0:inf);     // 1/V, channel-length modulation
   // compensation and capacitances
-  parameter real rz     = 4.874e4 from (0:inf);   // ohm
-  parameter real cc     = 4.734e-11 from (0:inf); // F
-  parameter real cgs    = 4.778e-12 from [0:inf); // F, gate to VIN
+  parameter real rz     = 4.873e4 from (0:inf);   // ohm
+  parameter real cc     = 4.742e-11 from (0:inf); // F
+  parameter real cgs    = 4.784e-12 from [0:inf); // F, gate to VIN
   parameter real cgd    = 2.129e-12 from [0:inf); // F, gate to VOUT
   parameter real cl     = 1.006e-10 from (0:inf); // F, load
   // divider and tap tree
@@ -69,23 +70,29 @@ module bunker_rail(VIN, VOUT, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SLEE
   parameter real vtrim  = 0.9;                    // V, TRIM switching level
   parameter real vtw    = 0.02 from (0:inf);      // V, width of the logic switching
   // gate drive (VIN slope sensor): current per unit dVIN/dt into each node
-  parameter real kg     = 4.035e-12;              // F, into the gate
-  parameter real kr     = 5.301e-11;              // F, into rzm (Cc's side of Rz)
-  parameter real ko     = -5.457e-11;             // F, into VOUT
-  parameter real taud   = 7.518e-6 from (0:inf);  // s, sensor pole
+  parameter real kg     = 2.852e-12;              // F, into the gate
+  parameter real kr     = 5.541e-11;              // F, into rzm (Cc's side of Rz)
+  parameter real ko     = -5.447e-11;             // F, into VOUT
+  parameter real taud   = 2.156e-5 from (0:inf);  // s, sensor pole
+  parameter real cdg    = 1.437e-12;              // F, direct into the gate
+  parameter real cdr    = -2.547e-12;             // F, direct into rzm
+  parameter real cdo    = 4.032e-13;              // F, direct into VOUT
   // quiescent
-  parameter real iq     = 3.31e-6 from [0:inf);   // A
+  parameter real iq     = 2.78e-6 from [0:inf);   // A
   // sleep fit
-  parameter real gm1s   = 5.778e-7 from (0:inf);  // S
-  parameter real ilims  = 6.162e-8 from (0:inf);  // A
-  parameter real ro1s   = 1.071e8 from (0:inf);   // ohm
-  parameter real vsg1s  = 0.805 from (0:inf);     // V
+  parameter real gm1s   = 5.898e-7 from (0:inf);  // S
+  parameter real ilims  = 6.304e-8 from (0:inf);  // A
+  parameter real ro1s   = 1.736e8 from (0:inf);   // ohm
+  parameter real vsg1s  = 0.8002 from (0:inf);    // V
   parameter real rdivs  = 7.173e6 from (0:inf);   // ohm, string alone
-  parameter real iqs    = 3.17e-7 from [0:inf);   // A
-  parameter real kgs    = 4.267e-12;              // F
-  parameter real krs    = 5.874e-11;              // F
-  parameter real kos    = -6.035e-11;             // F
-  parameter real tauds  = 5.804e-5 from (0:inf);  // s
+  parameter real iqs    = 2.027e-7 from [0:inf);  // A
+  parameter real kgs    = 3.809e-12;              // F
+  parameter real krs    = 4.992e-11;              // F
+  parameter real kos    = -6.479e-11;             // F
+  parameter real tauds  = 7.115e-4 from (0:inf);  // s
+  parameter real cdgs   = 1.506e-12;              // F
+  parameter real cdrs   = -2.544e-13;             // F
+  parameter real cdos   = -1.989e-13;             // F
   // brown-out flag
   parameter real rflag  = 2.489e7 from (0:inf);   // ohm, the flag's supply current at VOUT
   parameter real rflags = 2.592e7 from (0:inf);   // ohm, the same in sleep
@@ -180,6 +187,10 @@ module bunker_rail(VIN, VOUT, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, SLEE
     I(VIN, gate) <+ 1.0e6 * ((1.0 - m) * kg * V(sns, VSS) + m * kgs * V(snss, VSS));
     I(VIN, rzm) <+ 1.0e6 * ((1.0 - m) * kr * V(sns, VSS) + m * krs * V(snss, VSS));
     I(VIN, VOUT) <+ 1.0e6 * ((1.0 - m) * ko * V(sns, VSS) + m * kos * V(snss, VSS));
+    // direct terms: dVIN/dt past the sensor
+    I(VIN, gate) <+ (cdg + m * (cdgs - cdg)) * ddt(V(VIN, VSS));
+    I(VIN, rzm) <+ (cdr + m * (cdrs - cdr)) * ddt(V(VIN, VSS));
+    I(VIN, VOUT) <+ (cdo + m * (cdos - cdo)) * ddt(V(VIN, VSS));
 
     // quiescent current
     I(VIN, VSS) <+ iq + m * (iqs - iq);

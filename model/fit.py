@@ -8,7 +8,7 @@ returns the parameters of one part of the model's equations:
   pass device   I = is (F(vp) - F(vp - vsd)) (1 + lambda |vsd|)  fit_pass(vsg, vsd, i, ut)
                 vp = (vsg - vt0 + sigma vsd) / np, F(x) = ln^2(1 + exp(x / 2UT))
   gate node     Y = G + jw Ct + jw Cc / (1 + jw Rz Cc)         fit_gate_admittance(f, y)
-  gate drive    I = jw (K / (1 + jw taud) + Cd), one pole shared   fit_drive(f, {node: i})
+  gate drive    I = jw (K / (1 + jw taud) + Cd), taud shared   fit_drive(f, {node: i})
   divider       k(c) = k16 - seg (c - 16)                      fit_divider(codes, k)
   sleep         the first stage, divider and quiescent laws again,
                 from the block benches in sleep                fit_sleep(data, active)
@@ -245,9 +245,11 @@ def fit_drive(f, currents, name="drive"):
     currents: {node: complex array}, the drive's current into each node per volt of VIN at
     each frequency f (the bench removes the capacitors' and the pass device's own currents).
     Law: I = jw (K / (1 + jw taud) + Cd). K passes the slope sensor, whose pole is shared;
-    Cd is the node's current with VIN that bypasses the sensor (the output mirrors' diode
-    nodes lagging VIN, the nodes' own capacitance), flat in the band. name labels the errors
-    (drive, sleep drive). Returns {"taud": s, "k": {node: F}, "cd": {node: F}, "rms_rel"}.
+    Cd is the node's current with VIN that bypasses the sensor, flat in the band (at the gate
+    the pass device's gate-drain capacitance, which is not reciprocal; at rzm and VOUT the
+    output mirrors' own answer to VIN). The pole must lie within 4x of the band, or K and Cd
+    are one term. name labels the errors (drive, sleep drive).
+    Returns {"taud": s, "k": {node: F}, "cd": {node: F}, "rms_rel"}.
     """
     if not currents:
         raise FitError(f"{name}: no node currents")
@@ -277,7 +279,13 @@ def fit_drive(f, currents, name="drive"):
     if rms > 0.15:
         raise FitError(f"{name}: one pole and direct terms miss the data by {rms:.3f} "
                        "(relative rms)")
-    return {"taud": float(best.x[0] * 1e-6),
+    taud = float(best.x[0] * 1e-6)
+    # a pole far outside the band makes K and Cd one term: the bench did not see the sensor
+    f_pole = 1 / (2 * np.pi * taud)
+    if not f.min() / 4 <= f_pole <= 4 * f.max():
+        raise FitError(f"{name}: the sensor's pole ({f_pole:.3g} Hz) lies outside the band "
+                       f"{f.min():.3g}..{f.max():.3g} Hz")
+    return {"taud": taud,
             "k": {m: float(k * 1e-12) for m, k in zip(names, best.x[1:1 + n])},
             "cd": {m: float(c * 1e-12) for m, c in zip(names, best.x[1 + n:])},
             "rms_rel": rms}

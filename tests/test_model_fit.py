@@ -147,10 +147,37 @@ def test_drive_known_answer_signs():
     assert p["taud"] == pytest.approx(tau, rel=1e-3)
     for n in k:
         assert p["k"][n] == pytest.approx(k[n], rel=1e-3)
+        assert p["cd"][n] == pytest.approx(0.0, abs=1e-15)     # one pole: no direct term
     with pytest.raises(FitError):
         fit.fit_drive(f, {})
     with pytest.raises(FitError):
         fit.fit_drive(f, {"g": cur["g"][:-1]})
+
+
+def test_drive_direct_terms_known_answer():
+    """The sleep drive's shape at tt: the sensor's pole near 500 Hz, so at 30 kHz the gate's
+    current is mostly its direct term."""
+    f = np.logspace(1, 4.5, 36)
+    tau = 300e-6
+    k = {"g": 3.4e-12, "r": 52e-12, "o": -63e-12}
+    cd = {"g": 1.5e-12, "r": -0.8e-12, "o": 0.1e-12}
+    cur = {n: fit.drive_current(f, k[n], cd[n], tau) for n in k}
+    p = fit.fit_drive(f, cur, name="sleep drive")
+    assert p["taud"] == pytest.approx(tau, rel=1e-3)
+    for n in k:
+        assert p["k"][n] == pytest.approx(k[n], rel=1e-3)
+        assert p["cd"][n] == pytest.approx(cd[n], abs=1e-15)
+    # a slower roll-off than one pole (three poles) is not the law; the error names the mode
+    w = 2 * np.pi * f
+    with pytest.raises(FitError, match="sleep drive"):
+        fit.fit_drive(f, {n: kk * 1j * w / (1 + 1j * w * 100e-6) ** 3 for n, kk in k.items()},
+                      name="sleep drive")
+    bad = dict(cur, r=np.where(f > 1e3, np.nan, cur["r"]))
+    with pytest.raises(FitError, match="non-finite"):
+        fit.fit_drive(f, bad)
+    # a sensor pole at 1.6 MHz leaves only K + Cd in the band: refused, not guessed
+    with pytest.raises(FitError, match="outside the band"):
+        fit.fit_drive(f, {n: fit.drive_current(f, k[n], 0.0, 0.1e-6) for n in k})
 
 
 # ---------------------------------------------------------------- divider
@@ -353,6 +380,13 @@ def test_params_round_trip_and_refusals(tmp_path):
     del short["rz"]
     with pytest.raises(FitError):
         fit.write_params(tmp_path / "x.json", short, {"corner": "tt", "temp": 27.0})
+    # a set without the drive's direct terms is the one-pole law: they are written as zero
+    old = {p: v for p, v in full_params().items() if p not in fit.OPTIONAL}
+    assert " cdg=0 " in fit.model_card(old) and " cdos=0 " in fit.model_card(old)
+    fit.write_params(tmp_path / "o.json", old, {"corner": "tt", "temp": 27.0})
+    assert fit.read_params(tmp_path / "o.json")[0]["cdr"] == 0.0
+    with pytest.raises(FitError):
+        fit.model_card({**full_params(), "cdo": "n/a"})
     with pytest.raises(FitError):
         fit.model_card({**full_params(), "cc": float("nan")})
     (tmp_path / "g.json").write_text(json.dumps({"params": full_params()}))

@@ -183,3 +183,26 @@ def test_flag_held_low_without_vref(osdi, tmp_path):
         show=[])
     tab, edges = edges_of(tmp_path / "b" / "flag.dat")
     assert [k for _, k in edges] == [1] and edges[0][0] > 101e-6
+
+
+def test_parameters_are_the_fits():
+    """The module's parameters, in order, are the ones the fit writes into the card."""
+    text = (ROOT / "model" / "bunker_rail.va").read_text()
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)", text, re.M)
+    assert tuple(names) == fit.PARAMS
+
+
+@pytest.mark.parametrize("sleep,want", [(0.0, 1e-12), (1.8, 3e-12)])
+def test_drive_direct_term(osdi, tmp_path, sleep, want):
+    """VIN moved, VOUT held: the direct term adds jw cdo (cdos in sleep) to VOUT's current and
+    nothing else there, so the two cards differ by exactly that."""
+    ana = ("alter @vin[acmag] = 1", "ac lin 4 100 30k", "wrdata ac.dat i(vout)")
+    body = ["vout VOUT 0 1.8", "vref VREF 0 1.2"]
+    run(osdi, tmp_path / "a", body, params=P, sleep=sleep, analysis=ana, show=[])
+    run(osdi, tmp_path / "b", body, params={**P, "cdo": 1e-12, "cdos": 3e-12}, sleep=sleep,
+        analysis=ana, show=[])
+    a, b = (measure.read_table(str(tmp_path / d / "ac.dat"), ["frequency", "i(vout)"])
+            for d in ("a", "b"))
+    w = 2 * np.pi * a["frequency"]
+    diff = measure.complex_column(b, "i(vout)") - measure.complex_column(a, "i(vout)")
+    assert np.allclose(diff / (1j * w), want, rtol=1e-6, atol=0)

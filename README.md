@@ -4,138 +4,81 @@ bunker-rail is a capless, microamp-quiescent low-dropout regulator hard macro fo
 (sky130A). It delivers a trimmed 1.80 V at 0 to 1 mA from a 2.0 to 5.5 V input, across
 -40 to 125 C, for the always-on domain of an automotive sensor interface. The output load
 capacitance (100 pF of cap_mim_m3_1) is inside the macro; no external capacitor is needed.
+A sleep mode holds the domain regulated up to 100 uA below 1 uA of input current, and a
+brown-out flag tells the domain when VOUT has left its window.
 
-State: every block's transistors are designed; the core (error amplifier, pass stage,
+State: every block is designed in transistors. The core (error amplifier, pass stage,
 compensation, start-up clamp and transient gate drive) is drawn in Magic and every bench
-simulates its extracted layout; the bias, divider and tap tree are simulated as schematics
-(xschem netlists with the kit's junction areas and estimated wire loads). A Verilog-A model
-of the macro (model/, doc/model.md) takes its parameters from block benches at each corner
-and matches the transistors' load-ramp undershoot within 3%; long records run on it
-(doc/records.md). Every row of the specification is met at every corner; fast-event rows of
-the project's own are not (see `signoff/pending`). The datasheet is doc/datasheet.md.
+simulates its extracted layout; the level shifter, bias, divider, tap tree and flag are
+schematics (xschem netlists with the kit's junction areas and wire loads scaled from the
+core's extraction). A Verilog-A model of the macro (model/, doc/model.md) takes its
+parameters from block benches at each corner, sleep mode and flag included. The rows that
+miss, and the parts not built yet, are in `signoff/pending` with their reasons.
 
 ## Block diagram
 
 ```
- VIN ──┬──────────────┬─────────────────────────┬──────────────────┐
-       │              │                         │                  │
-   ┌───┴───┐  NBIAS ┌─┴──────────────┐  GATE  ┌─┴──────────────┐   │
-   │ bias  ├───┬───►│ ota            ├───┬───►│ pass           │   │
-   │ beta- │   │    │ NMOS pair,     │   │    │ PMOS pass,     │   │
-   │ mult. │   │VREF►│+ PMOS mirror, │   │    │ Cc + Rz,       │   │
-   │+start │   │ FB ►│- 2 uA tail    │   │    │ start-up clamp │   │
-   └───────┘   │    └───────▲────────┘   │    └──┬─────┬─────┬─┘   │
-               │         D1 │       GATE │    RZM│  BST│     │ VOUT┼──► VOUT
-               │    ┌───────┴────────────┴───────┴─────┴──┐  │     │
-               └───►│ drive: VIN slope sensor, push/pull   │◄─┤     │
-                    │ into RZM and GATE, Miller current    │  │     │
-                    │ returned at VOUT, idle replica into  │  │     │
-                    │ D1, leaker on BST                    │  │  CL 100 pF (MIM)
-                    └──────────────────────────────────────┘  │
-                      core = ota + pass + drive (drawn in Magic)
-                 ┌──────────────┐   32 taps  ┌──────────────┐
-          FB ◄───┤ taptree      │◄═══════════┤ divider      │◄── VOUT
-        TRIM ───►│ 5-level TG   │            │ res_high_po  │
-                 │ binary tree  │            │ ratio 2/3    │
-                 └──────────────┘            └──────────────┘
+ VIN ──┬──────────────┬──────────────────────────┬──────────────────┐
+       │              │                          │                  │
+   ┌───┴───┐  NBIAS ┌─┴──────────────┐  GATE   ┌─┴──────────────┐   │
+   │ bias  ├───┬───►│ ota            ├───┬────►│ pass           │   │
+   │ beta- │   │    │ NMOS pair,     │   │     │ PMOS pass,     │   │
+   │ mult. │   │VREF►│+ PMOS mirror, │   │     │ Cc + Rz,       │   │
+   │ R x8  │   │ FB ►│- tail 8 / 2   │   │     │ start-up clamp │   │
+   │ asleep│   │    │  units         │   │     └──┬─────┬─────┬─┘   │
+   └───▲───┘   │    └──▲────▲────────┘   │      RZM│  BST│     │ VOUT┼──► VOUT
+       │       │    D1 │    │TAIL   GATE │        │     │     │     │
+       │       │    ┌──┴────┴────────────┴────────┴─────┴──┐  │     │
+       │       └───►│ drive: VIN slope sensor, push/pull    │◄─┤     │
+       │            │ into RZM and GATE, Miller return,     │  │  CL 100 pF (MIM)
+       │            │ tail boost, idle replica, leaker      │  │     │
+       │            └───────────────────────────────────────┘  │     │
+       │              core = ota + pass + drive (drawn)        │     │
+       │      ┌──────────────┐  32 taps  ┌──────────────────┐  │     │
+       │ FB ◄─┤ taptree      │◄══════════┤ divider 7.2 Mohm │◄─┘     │
+       │      │ + CFF / CFB  │           │ + bleeder 1.75 uA│        │
+       │TRIM─►└──────────────┘           └───┬─────┬────────┘        │
+       │                                  T0 │  T3 │                 │
+ SLEEP─┼──►┌──────────┐ SLP/SLPN ──► bias, ota, drive, divider, bor  │
+       └───┤ lshift   │◄── BOR_N     ┌▼─────▼─┐                      │
+           └──────────┘              │ bor    ├──────────────────────┼──► BOR_N
+                              VREF ─►│ flag   │                      │
+                                     └────────┘                      │
 ```
 
-Pins: `bunker_rail VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0`. VREF is 1.20 V (a MOS
-gate, no DC current); TRIM[4:0] are static levels of the 1.8 V domain, code 16 nominal.
+Pins: `bunker_rail VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N`. VREF is
+1.20 V (a MOS gate, no DC current); TRIM[4:0] are static levels of the 1.8 V domain, code 16
+nominal; SLEEP is a level of the VOUT domain (high: sleep), read as active until BOR_N is
+high; BOR_N swings 0 to VOUT and is low while VOUT is below its threshold, while VREF is
+absent and while the flag is unpowered.
 
 | block | file | what it is |
 |---|---|---|
-| bias | ip/bias/bias.sch | weak-inversion beta multiplier, K = 4, ~0.25 uA branches, cascoded, start-up with no static current |
-| ota | ip/ota/ota.sch | NMOS pair, PMOS mirror of two pass unit fingers a side, 2 uA tail |
-| pass | ip/pass/pass.sch | PMOS pass of 204 unit fingers 18/1 um, Cc 45 pF, Rz 44.6 kohm, start-up gate clamp |
-| drive | ip/drive/drive.sch | transient gate drive: class-AB VIN slope sensor (one 5 pF MIM unit) pushing and pulling RZM and the gate with (Cc + Cgate) dVIN/dt, the Miller current returned at VOUT, an idle replica into D1, the clamp's leaker |
-| divider | ip/divider/divider.sch | res_high_po string, ~900 kohm, 32 taps (generated by scripts/gen_divider.py) |
-| taptree | ip/taptree/taptree.sch | 5-level transmission-gate tree (generated by scripts/gen_taptree.py) |
-| core | ip/core.spice, layout/core.tcl | ota + pass + drive; drawn by one Magic Tcl script (doc/layout.md) |
+| lshift | ip/lshift/lshift.sch | SLEEP level shifter, no static current, reads active until BOR_N is high |
+| bias | ip/bias/bias.sch | weak-inversion beta multiplier, K = 4, resistor x8 in sleep |
+| ota | ip/ota/ota.sch | NMOS pair, PMOS mirror of pass unit fingers, 2 uA tail (62 nA in sleep) |
+| pass | ip/pass/pass.sch | PMOS pass of 204 unit fingers 18/1 um, Cc 45 pF, Rz 44.6 kohm, start-up clamp |
+| drive | ip/drive/drive.sch | transient gate drive: VIN slope sensor pushing and pulling RZM and the gate, Miller return at VOUT, tail boost, idle replica into D1, the clamp's leaker |
+| divider | ip/divider/divider.sch | res_high_po string, 7.2 Mohm, 32 taps, switched 1.05 Mohm bleeder (generated by scripts/gen_divider.py) |
+| taptree | ip/taptree/taptree.sch | 5-level transmission-gate tree with the capacitive divider CFF / CFB at FB (generated by scripts/gen_taptree.py) |
+| bor | ip/bor/bor.sch | brown-out flag: T0 / T3 against VREF, deglitch, VREF-present check, fail-safe leaker |
+| core | ip/core.spice, layout/core.tcl | ota + pass + drive, drawn by one Magic Tcl script (doc/layout.md) |
 | bunker_rail | ip/bunker_rail.spice | all blocks and the 100 pF load |
-| model | model/bunker_rail.va | Verilog-A model of the macro (OpenVAF, `make model`); parameters fitted by the model bench (benches/model_bench.py, model/fit.py) |
+| model | model/bunker_rail.va | Verilog-A model of the macro (OpenVAF, `make model`), fitted by the model bench |
 
-Design notes (balance condition, systematic offset by hand beside the simulation, the gate
-drive's budget): doc/design-notes.md. Layout: doc/layout.md. Design failures and recorded
-attempts: doc/failures.md. Design-review findings and the run that shows each:
-doc/review.md. Runs at the crossings of the specification's ranges and under mismatch:
-doc/crossings.md.
+Design notes (balance condition, systematic offset, the gate drive, the sleep mode, the
+trimmed spread): doc/design-notes.md. Layout: doc/layout.md. Design failures and recorded
+attempts: doc/failures.md. Design review: doc/design_review.rst. Runs at the crossings:
+doc/crossings.md. Datasheet: doc/datasheet.md.
 
 ![core layout](doc/core_layout.png)
 
-*The drawn core, 262 x 281 um (0.0737 mm2): pass array (left), Cc (nine 50 x 50 um MIM
-units, top right), the transient gate drive (outlined), the ota's pair, tail and mirror
-(left column). Generated from build/layout/core.gds by layout/picture.py.*
+*The drawn core, generated from build/layout/core.gds by layout/picture.py.*
 
 ## Results
 
-All figures below are from one sign-off run, `signoff run signoff/bunker_rail.toml` at commit
-9fdbacf, with the core as its extracted layout (Magic, capacitance only) and the bias,
-divider and tap tree as schematics; signoff marks every figure of such a mixed run
-"schematic", though the core in each deck is the extracted one. The `.ci/run` of commits
-b9e0410, a05aa9b and e71dc49 on clean clones gave the same figures to the last digit (their
-spec/values.csv files compared), and the rows at 125 C that b9e0410 added. The two model rows
-are from the model bench (`signoff sim signoff/bunker_rail.toml model --corner
-tt,ss_cold,ff_hot` at 397aeca, doc/model.md; the same figures in the `.ci/run` of e71dc49);
-no other figure comes from the model. The trimmed and untrimmed rows are over 20 mismatch samples at each corner. Corners:
-tt (3.3 V, 27 C), ss_cold (2.0 V, -40 C, res and cap high), ff_hot (5.5 V, 125 C, res and cap
-low); rows that fix VIN say so.
-
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| vout_tt (V, code 16, 100 uA) | 1.791 to 1.809 | 1.8000 | - | - | met |
-| regulates (worst error %, 0/100 uA/1 mA) | <= 2 | 0.13 | 0.08 | 0.44 | met |
-| vout_trimmed (worst signed %, 20 samples) | -1 to +1 | -0.27 to +0.26 | -0.24 to +0.35 | -0.24 to +0.31 | met |
-| vout_untrimmed (%, 20 samples, reported) | - | -0.60 to +0.50 | -0.62 to +0.46 | -0.58 to +0.55 | reported |
-| iq (uA, no load, 3.3 V) | <= 9 (stretch 5) | 4.81 | - | - | met, stretch met |
-| phase_margin (deg, 0 / 1 mA) | >= 45 | 73.1 / 123.8 | 81.5 / 120.9 | 64.6 / 125.7 | met |
-| psrr_100hz (dB, 1 mA) | >= 40 | 69.2 | 61.4 | 57.9 | met |
-| psrr_1khz (dB, stretch) | >= 40 | 47.0 | 44.3 | 42.8 | met (stretch) |
-| load_undershoot (mV) | <= 100 | 9.9 | 9.1 | 11.5 | met |
-| load_recovery (%) | <= 1 | 0.15 | 0.11 | 0.41 | met |
-| dropout (V at VIN 2.0 V, 1 mA) | >= 1.76 | 1.798 | 1.799 | 1.797 | met |
-| startup_time (us, 10 us ramp to 3.3 V) | <= 200 | 61.1 | 82.0 | 42.1 | met |
-| startup_peak (V) | <= 1.90 | 1.800 | 1.800 | 1.800 | met |
-| trim_span_up / _down (%) | >= 6 | 7.24 / 6.72 | 7.26 / 6.73 | 7.20 / 6.69 | met |
-| trim_step (%) | <= 0.5 | 0.483 | 0.484 | 0.480 | met |
-| sys_offset (mV, 100 uA) | -1 to +1 | +0.003 | -0.165 | +0.654 | met |
-| offset_drift (mV, 0 A minus 1 mA, reported) | - | 2.45 | 1.74 | 7.19 | reported |
-| bias_startup (us, 10 us / 1 ms ramps) | <= 20 | -4.2 / -533 | -0.9 / -249 | -6.1 / -15.6 | met |
-| bias_startup_mismatch (us, worst of 20 samples, own row) | <= 20 | -4.2 | -0.9 | -6.1 | met |
-| phase_margin_high_vin (deg, VIN 5.5 V, own row) | >= 45 | 72.7 | 81.0 | 64.6 | met |
-| startup_slow_peak (V, 100 us / 200 us / 1 ms ramps, own row) | <= 1.98 | 1.872 (worst) | 1.868 (worst) | 1.903 (worst) | met |
-| line_step_peak (V, VIN 2.0 -> 3.3 V at 0.33 V/us, own row) | <= 1.98 | 1.977 | 1.957 | 2.000 | missed at ff_hot, pending |
-| line_step_dip (V, own row) | >= 1.62 | 1.766 | 1.772 | 1.758 | met |
-| line_peak (V, VIN 2.0 -> 5.5 -> 2.0 V in 10 us, 0 / 1 mA, own row) | <= 1.98 | 1.974 | 1.954 | 1.997 | missed at ff_hot, pending |
-| line_dip (V, own row) | >= 1.62 | 1.624 | 1.624 | 1.622 | met |
-| line_peak_hot / line_dip_hot (V, line bench at 125 C, own rows, b9e0410) | <= 1.98 / >= 1.62 | 2.011 / 1.599 | 2.022 / 1.578 | (ff_hot is at 125 C) | missed, pending |
-| line_step_peak_hot (V, linestep at 125 C, own row, b9e0410) | <= 1.98 | 2.015 | 2.028 | (ff_hot is at 125 C) | missed, pending |
-| release_peak (V, 1 mA -> 0 in 1 us, own row) | <= 1.98 | 2.065 | 1.993 | 2.130 | missed, pending |
-| release_dip (V, own row) | >= 1.62 | 1.607 | 1.752 | 1.647 | missed at tt, pending |
-| loadstep_dip (V, 10 uA -> 1 mA in 1 us, own row) | >= 1.62 | 1.476 | 1.529 | 1.409 | missed, pending |
-| loadstep_peak (V, own row) | <= 1.98 | 1.801 | 1.801 | 1.805 | met |
-| smallstep_ring (% overshoot of small load steps, own row) | <= 30 | 11.2 | 1.6 | 12.2 | met |
-| model_undershoot (% error of the model's load-ramp undershoot, model bench at 397aeca) | <= 20 | 1.55 | 0.44 | 2.96 | met |
-| model_phase_margin (deg, the model's loop at 0 / 1 mA, own row, model bench at 397aeca) | >= 45 | 73.4 / 122.6 | 81.7 / 120.5 | 63.3 / 124.6 | met |
-
-The drawn core alone (`signoff run signoff/core.toml`, same commit): DRC clean in Magic and
-in the kit's KLayout deck, LVS matched, capacitance extracted; its row core_vout (the core fed
-by the bias cell and the divider's 2/3 tap, 100 uA) 1.80002 / 1.79989 / 1.80077 V at tt /
-ss_cold / ff_hot; the planted layout fault (one Cc unit's top plate left open) is caught by
-LVS. That run ended SIGNOFF PASS.
-
-Planted faults of signoff/bunker_rail.toml: the bias start-up injector cut (caught by the row
-bias_startup) and Cc sized as one MIM unit in schematic and layout alike (caught through the
-model's phase margin, 19.5 to 27.5 deg at the three corners against at least 45): in the
-`.ci/run` of commit e71dc49, 2 of 2 caught.
-
-The rows that miss, and every part not built yet, are listed with their reasons in
-`signoff/pending`: fast-event rows of the project's own whose best figures and recorded
-attempts are in doc/failures.md: the line rise at ff_hot (10 to 20 mV over); the line
-events at 125 C with slow devices, found at the crossings (doc/crossings.md) and kept as
-rows line_dip_hot, line_peak_hot, line_step_peak_hot (1.578 V dip, 2.028 V peak at ss_cold,
-125 C, on the extracted core); the 1 us load
-release and step, which need the gate to move ~0.3 V within ~0.3 us.
+<!-- results: generated -->
+<!-- results: end -->
 
 ## Set-up on a fresh machine
 
@@ -178,14 +121,15 @@ failures.
 - `layout/`: the core's Magic Tcl script (`core.tcl`, built by `make layout`) and the script
   that draws its picture (`picture.py`, `make layout-png`)
 - `model/`: the Verilog-A model and its fitting code
-- `benches/`: plain ngspice decks, one a bench (`benches/pins_code16.sp` holds the VREF and
-  TRIM pins they share); beside them the post-processing that turns their waveforms into
+- `benches/`: plain ngspice decks, one a bench (`benches/pins_code16.sp` holds the VREF,
+  TRIM and SLEEP pins and BOR_N's load that they share); beside them the post-processing that turns their waveforms into
   figures (`measure.py`, `post.py`, `codes_post.py`) and the trim bench, which runs the
   production trim procedure on ngspice (`trim_bench.py`)
 - `trim/`: the production trim procedure (`procedure.py`), the tester's command line for it
   (`tester.py`, run as `python3 -m trim`) and their tests (`trim/tests/`)
-- `scripts/`: build helpers only: netlisting (`netlist.sh`) and the two schematic generators
-  (`gen_divider.py`, `gen_taptree.py`)
+- `scripts/`: build helpers: netlisting (`netlist.sh`), the two schematic generators
+  (`gen_divider.py`, `gen_taptree.py`) and the generator of the README's results table
+  (`results_table.py`, from a sign-off run's spec/values.csv)
 - `signoff/`: the sign-off configurations (bunker_rail.toml, core.toml), the unchanged copy
   of the locked limits, pending
 - `tests/`: pytest tests of the measurements; `tests/cases/` the inputs the tests read;
