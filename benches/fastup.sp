@@ -15,8 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT)
-* 10 ns step through the ramp
-tran 10n 300u 0 10n
+* 20 ns step through the ramp
+tran 20n 100u 0 20n
 wrdata fastup.dat v(VOUT)
 .endc
 .end

@@ -4,6 +4,8 @@
 .include ip/core.spice
 .include ip/bunker_rail.spice
 .param tev=600u
+.param tmax=50n
+.csparam tmaxs={tmax}
 .param trec=520u
 * supply
 vin vsup 0 pwl 0 0 10u 2.0 {tev} 2.0 {tev + 10u} 5.5 {tev + 210u} 5.5 {tev + 220u} 2.0
@@ -20,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(xdut.xcore.gate) v(BOR_N)
 * 50 ns step: fast gate swings are undersampled at ngspice's default
-tran 0.1u $&tstop 0 0.05u
+tran 0.1u $&tstop 0 $&tmaxs
 wrdata line.dat v(VOUT) v(xdut.xcore.gate) v(BOR_N)
 .endc
 .end

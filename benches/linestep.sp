@@ -3,6 +3,8 @@
 .include ip/core.spice
 .include ip/bunker_rail.spice
 .param tev=600u
+.param tmax=50n
+.csparam tmaxs={tmax}
 * supply
 vin vsup 0 pwl 0 0 10u 2.0 {tev} 2.0 {tev + 4u} 3.3
 rin vsup VIN 1
@@ -17,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(BOR_N)
 * 50 ns step: a 14 us step read the first cut's peak 80 mV low
-tran 0.1u $&tstop 0 0.05u
+tran 0.1u $&tstop 0 $&tmaxs
 wrdata linestep.dat v(VOUT) v(BOR_N)
 .endc
 .end

@@ -2,7 +2,7 @@
 vin vsup 0 {vdd}
 rin vsup VIN 1
 .include benches/pins_code16.sp
-xshift VIN 0 VOUT SLEEP BOR_N SLP SLPN lshift
+xshift VIN 0 VOUT SLEEP BOR_N NBIAS SLP SLPN lshift
 xbias VIN 0 NBIAS SLPN bias
 xcore VIN 0 NBIAS SLP SLPN VREF FBO VOUT core
 xdiv  VOUT 0 SLPN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 divider

@@ -205,14 +205,16 @@ def sleepstart(tab):
     _, vpk = m.extremes(t, v, 0.0, t_step)
     m.plateau(t, v, t_step - 50e-6, t_step, tol=5e-3)
     lo, _ = m.extremes(t, v, t_step, 2.5e-3)
-    return [("t_171_us", t171 * 1e6), ("vpeak_v", vpk), ("step_vmin_v", lo)]
+    edges = m.logic_edges(t, m.column(tab, "v(bor_n)"), v)
+    return [("t_171_us", t171 * 1e6), ("vpeak_v", vpk), ("step_vmin_v", lo),
+            ("bor_edges_start", m.count_edges(edges, None, 0.0, t_step))]
 
 
 def bor(tab):
-    # VIN 3.3 -> 1.5 V over tev .. tev + 1 ms, back over tev + 1.5 .. 2.5 ms, end tev + 3 ms
+    # VIN 3.3 -> 1.5 V over tev .. tev + 1 ms, back over tev + 1.5 .. 2.5 ms, end tev + trec
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
-    tev = _param("tev", 1.5e-3)
-    m.require_span(t, tev + 3e-3)
+    tev, trec = _param("tev", 1.5e-3), _param("trec", 3e-3)
+    m.require_span(t, tev + trec)
     edges = m.logic_edges(t, m.column(tab, "v(bor_n)"), v)
     figs = [("falls", m.count_edges(edges, -1, tev)), ("rises", m.count_edges(edges, +1, tev)),
             ("rises_total", m.count_edges(edges, +1))]
@@ -229,10 +231,10 @@ def bor(tab):
 
 def fastup(tab):
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
-    m.require_span(t, 300e-6)
+    m.require_span(t, 100e-6)
     if float(v[0]) < -10e-3:
         raise m.MeasureError("VOUT starts at %.4f V, below -10 mV" % v[0])
-    vend = m.plateau(t, v, 280e-6, 300e-6, tol=5e-3)
+    vend = m.plateau(t, v, 80e-6, 100e-6, tol=5e-3)
     return [("vpeak_v", m.peak(t, v)), ("vend_v", vend),
             ("t_171_us", 1e6 * m.first_crossing(t, v, 1.71, rising=True))]
 
@@ -483,7 +485,7 @@ BENCHES = {
     "noise": (noise, "noise.dat", ["frequency", "onoise_spectrum"]),
     "sleep": (sleep, "sleep.dat", ["time", "v(vout)", "iin", "v(bor_n)"]),
     "sleepstep": (sleepstep, "sleepstep.dat", ["time", "v(vout)", "v(bor_n)"]),
-    "sleepstart": (sleepstart, "sleepstart.dat", ["time", "v(vout)"]),
+    "sleepstart": (sleepstart, "sleepstart.dat", ["time", "v(vout)", "v(bor_n)"]),
     "bor": (bor, "bor.dat", ["time", "v(vout)", "v(bor_n)"]),
     "fastup": (fastup, "fastup.dat", ["time", "v(vout)"]),
     "restart": (restart, "restart.dat", ["time", "v(vout)"]),

@@ -1,6 +1,6 @@
 * bunker_rail: 1.80 V capless LDO macro
 .subckt bunker_rail VIN VOUT VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SLEEP BOR_N
-xshift VIN VSS VOUT SLEEP BOR_N SLP SLPN lshift
+xshift VIN VSS VOUT SLEEP BOR_N NBIAS SLP SLPN lshift
 xbias  VIN VSS NBIAS SLPN bias
 xcore  VIN VSS NBIAS SLP SLPN VREF FB VOUT core
 xdiv   VOUT VSS SLPN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 divider

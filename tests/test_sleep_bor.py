@@ -120,13 +120,15 @@ def test_sleepstart_figures(tmp_path, monkeypatch):
     t = np.linspace(0, 2.5e-3, 12501)
     v = np.interp(t, [0, 10e-6, 100e-6, 600e-6, 2e-3, 2.01e-3, 2.1e-3, 2.5e-3],
                   [0, 0, 1.2, 1.80, 1.80, 1.66, 1.80, 1.80])
-    figs = dict(post.run_table("sleepstart", {"time": t, "v(vout)": v}))
+    b = np.where(t > 200e-6, v, 0.0)                                 # one rise at 200 us
+    figs = dict(post.run_table("sleepstart", {"time": t, "v(vout)": v, "v(bor_n)": b}))
     # 1.2 V at 100 us, 1.8 V at 600 us: 1.71 V at 100 + 500 x 0.85 = 525 us
     assert figs["t_171_us"] == pytest.approx(525.0, rel=1e-3)
     assert figs["vpeak_v"] == pytest.approx(1.80)
     assert figs["step_vmin_v"] == pytest.approx(1.66)
+    assert figs["bor_edges_start"] == 1
     with pytest.raises(m.MeasureError):                              # never reaches 1.71 V
-        post.run_table("sleepstart", {"time": t, "v(vout)": np.minimum(v, 1.6)})
+        post.run_table("sleepstart", {"time": t, "v(vout)": np.minimum(v, 1.6), "v(bor_n)": b})
 
 
 # ------------------------------------------------------------------ flag

@@ -10,6 +10,7 @@ C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -300 -300 0 0 {name=p4 lab=SLEEP}
 C {iopin.sym} -300 -240 0 0 {name=p7 lab=BOR_N}
+C {iopin.sym} -300 -220 0 0 {name=p8 lab=NBIAS}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=SLP}
 C {iopin.sym} -300 -260 0 0 {name=p6 lab=SLPN}
 T {input and buffer} -20 -100 0 0 0.25 0.25 {}
@@ -263,9 +264,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 0 {name=lMBINt lab=BORL}
 C {lab_pin.sym} 2080 1500 0 0 {name=lMBINg lab=BOR_N}
-C {lab_pin.sym} 2120 1530 0 0 {name=lMBINd lab=VSS}
+C {lab_pin.sym} 2120 1530 0 0 {name=lMBINd lab=BN}
 C {lab_pin.sym} 2120 1500 0 0 {name=lMBINb lab=VSS}
-T {MBIN minimum, as MBIP} 2140 1540 0 0 0.16 0.16 {}
+T {MBIN on BOR_N, its current limited by MBD: BORL falls slowly} 2140 1540 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MSEP L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -284,3 +285,21 @@ C {lab_pin.sym} 3480 1500 0 0 {name=lMSENg lab=S}
 C {lab_pin.sym} 3520 1530 0 0 {name=lMSENd lab=VSS}
 C {lab_pin.sym} 3520 1500 0 0 {name=lMSENb lab=VSS}
 T {MSEN minimum, as MSEP} 3540 1540 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1760 0 0 {name=MBD L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=lMBDd lab=BN}
+C {lab_pin.sym} -20 1760 0 0 {name=lMBDg lab=NBIAS}
+C {lab_pin.sym} 20 1790 0 0 {name=lMBDs lab=VSS}
+C {lab_pin.sym} 20 1760 0 0 {name=lMBDb lab=VSS}
+T {MBD ~2.5 nA from NBIAS: sleep starts a few hundred us after BOR_N rises, once VOUT has settled} 40 1800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1760 0 0 {name=CBD L=10 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1730 0 0 {name=lCBDd lab=VSS}
+C {lab_pin.sym} 680 1760 0 0 {name=lCBDg lab=BORL}
+C {lab_pin.sym} 720 1790 0 0 {name=lCBDs lab=VSS}
+C {lab_pin.sym} 720 1760 0 0 {name=lCBDb lab=VSS}
+T {CBD MOS cap ~0.9 pF on BORL: with MBD's current the delay of sleep entry} 740 1800 0 0 0.16 0.16 {}
