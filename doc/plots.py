@@ -17,6 +17,8 @@ RUN/spec/model/tt/ramp_transistors and ramp_model. Writes into DIR (default doc/
   loop.png             loop bench, loop gain and phase at 0 and 1 mA, three corners
   noise.png            noise bench at tt, output noise density at 100 uA and 1 mA
   trim.png             codes bench, VOUT at the 32 trim codes, three corners
+  mode_change.png      sleepstep bench at 100 uA: into sleep and back, then the load ramp
+  flag.png             bor bench, active: VOUT and BOR_N on a VIN fall to 1.5 V and back
 
 The records part (the model's records of `make records`, CSV files in build/records/):
 
@@ -700,8 +702,54 @@ def plot_trim_model(recdir, out):
     return _save(plt, fig, out / "trim_model.png", foot)
 
 
+def plot_mode_change(roots, out):
+    plt, fig, ax = _figure("Mode change at 100 uA: SLEEP high at 0.3 ms, low at 2.3 ms, then the load "
+                           "ramp to 1 mA from 2.31 ms: VOUT (transistors)")
+    a = ax[0][0]
+    curves = []
+    folders = []
+    for c in CORNERS:
+        d, figs = checked_run(roots, "sleepstep", c, iload=1e-4)
+        folders.append(d)
+        t, v = wave(d, "sleepstep.dat", 3.6e-3)
+        lo = agree("sleepstep %s" % c, m.extremes(t, v, 300e-6, 2.31e-3)[0], figs, "vmin_v")
+        a.plot(t * 1e3, v, color=CORNER_COLOR[c], label="%s: lowest %.3f V" % (CORNER_PT[c], lo))
+        curves.append((t * 1e3, v))
+    for x in (0.3, 2.3):
+        a.axvline(x, color="0.6", ls=":")
+    _vout_axes(a, curves, 0.1, 3.6, "time (ms)")
+    a.legend(loc="lower right")
+    return _save(plt, fig, out / "mode_change.png",
+                 _foot("sleepstep (benches/sleepstep.sp) at 100 uA; sleep starts once the "
+                       "level shifter's delay after BOR_N has passed", folders))
+
+
+def plot_flag(roots, out):
+    plt, fig, ax = _figure("Brown-out flag: VIN 3.3 -> 1.5 V in 1 ms from 0.3 ms and back, "
+                           "100 uA, active: VOUT and BOR_N (transistors)")
+    a = ax[0][0]
+    folders = []
+    for c in CORNERS:
+        d, figs = checked_run(roots, "bor", c, sleep=0, tev=3e-4)
+        folders.append(d)
+        t, v = wave(d, "bor.dat", 3.3e-3)
+        _, b = wave(d, "bor.dat", 3.3e-3, col="v(bor_n)")
+        vf = figs.get("vfall_v")
+        if vf is None:
+            raise PlotError("bor %s: no vfall_v printed" % c)
+        a.plot(t * 1e3, v, color=CORNER_COLOR[c], label="%s: falls at VOUT %.3f V" % (CORNER_PT[c], vf))
+        a.plot(t * 1e3, b, color=CORNER_COLOR[c], ls="--")
+    a.set_xlim(0, 3.3)
+    a.set_ylim(-0.1, 2.0)
+    a.set_xlabel("time (ms)")
+    a.set_ylabel("V (dashed: BOR_N)")
+    a.legend(loc="lower left")
+    return _save(plt, fig, out / "flag.png",
+                 _foot("bor (benches/bor.sp), sleep = 0, tev = 0.3 ms", folders))
+
+
 PLOTS = [plot_load_ramp, plot_load_ramp_model, plot_load_step, plot_startup, plot_line_step,
-         plot_psrr, plot_loop, plot_noise, plot_trim]
+         plot_psrr, plot_loop, plot_noise, plot_trim, plot_mode_change, plot_flag]
 
 
 def main(argv=None):

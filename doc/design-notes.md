@@ -152,6 +152,23 @@ BOR_N is high, so the regulator starts and recovers from a brown-out in active m
   rows at ff_hot and at 125 C, open since the drive landed, came inside 1.98 V in scratch
   runs (schematic). At 3 x the no-load line dip at ss_cold fell to 1.59 V.
 
+## Level shifter and flag
+
+- Level shifter (ip/lshift). SLEEP feeds an inverter supplied from VOUT whose trip sits
+  near VOUT/2; a latch on the VOUT side holds the mode (it comes up active: CA ties A to
+  VOUT at power-up) and a cross-coupled latch in the VIN domain gives SLP and SLPN. Nothing
+  conducts at rest. The latch's set input is a NOR of SLEEP's complement and the flag's, so
+  the regulator is active while BOR_N is low, and MBD (~2.5 nA from NBIAS) with CBD holds
+  off sleep for ~0.3 ms after BOR_N rises, until VOUT has settled. Without that delay a
+  start-up with SLEEP high entered sleep with the loop still slewing, VOUT stalled near the
+  threshold and BOR_N chattered (11 edges at ss_cold).
+- Flag (ip/bor). An NMOS pair compares T0 (0.7147 VOUT) with VREF while BOR_N is high and T3
+  (0.7057 VOUT) while it is low, so it falls at VREF / 0.7147 = 1.679 V and rises at VREF /
+  0.7057 = 1.700 V plus the pair's offset; a 6 us deglitch on the falling side (RD, CD) lets
+  the in-window line dips pass and adds ~10 mV on the 1.8 V/ms slope. A stack of ten long
+  devices gated by VREF holds the flag low below ~1.1 V of VREF (Q5). The flag draws ~70 nA
+  from VOUT in both modes: its tail and its bias lines take sleep units switched by SLP.
+
 ## Trimmed spread over VIN and temperature
 
 The trim removes the offset at 27 C and 3.3 V; what is left is each die's drift. We ran 40
