@@ -93,6 +93,6 @@ plots: netlists layout model
 	python3 -m pip install -q --no-cache-dir matplotlib==3.9.2
 	signoff sim $(CONFIG) ramp loadstep release startup linestep psrr codes sleepstep bor --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/tran || echo "plots: signoff sim exited non-zero (a missed row or a failed run; doc/plots.py checks each run)"
 	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at iload=0,1e-3 --out build/plots/loop || echo "plots: signoff sim exited non-zero (see above)"
-	signoff sim $(CONFIG) noise --corner tt --at iload=1e-4,1e-3 --out build/plots/noise || echo "plots: signoff sim exited non-zero (see above)"
+	signoff sim $(CONFIG) noise --corner ss_cold --at iload=1e-4,1e-3 --out build/plots/noise || echo "plots: signoff sim exited non-zero (see above)"
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model || echo "plots: signoff sim exited non-zero (see above)"
 	python3 doc/plots.py $(PLOTS_RUNS)

@@ -89,7 +89,7 @@ Second review: the first whole circuit (S1, S2, R1 to R7)
      - high
      - slope drive with tail boost; clamp disarmed while regulating
      - rows line_step_peak, line_step_dip, line_step_peak_hot
-     - see the results table
+     - handled at the three corners; line_step_peak_hot open, signoff/pending
    * - R1 the loop bench lost the phase margin at cold, high-gain corners
      - medium
      - sweep from 1 mHz, the measurement's check kept
@@ -110,7 +110,8 @@ Second review: the first whole circuit (S1, S2, R1 to R7)
      - class-AB slope drive into RZM and the gate, Miller current returned at VOUT, tail
        boost from the sensor
      - rows line_peak, line_dip, line_peak_hot, line_dip_hot
-     - see the results table
+     - handled at the three corners and for line_dip_hot; line_peak_hot open,
+       signoff/pending
    * - R6 the booster cycled as a relaxation oscillator
      - high
      - booster removed
@@ -183,7 +184,7 @@ Sleep mode and brown-out flag (Q1 to Q5)
      - high
      - falling threshold ~1.66 V with a ~6 us deglitch on the falling edge
      - rows bor_fall, bor_fall_mismatch, line_flag, line_step_flag, sleep_change_flag
-     - see the results table
+     - handled
    * - Q3 a second sleep divider would leave the flag without taps
      - high
      - one 7.2 Mohm tapped string in both modes with a switched 1.75 uA bleeder; T0 and T3
@@ -194,13 +195,13 @@ Sleep mode and brown-out flag (Q1 to Q5)
      - high
      - bias x 1/8, tail 2 of 8 units, slope path on a weak long device in sleep
      - locked row sleep_iq, own row sleep_iq_corners
-     - see the results table
+     - handled
    * - Q5 the flag's threshold follows VREF
      - medium
      - VREF-present check (ten long devices gated by VREF, ~1.1 V); threshold stated as
        VREF / 0.7147 plus the offset in the datasheet
      - row bor_vref_low
-     - see the results table
+     - handled
 
 The landed circuit and core layout (C1 to C6, L1 to L5)
 -------------------------------------------------------
@@ -219,7 +220,7 @@ The landed circuit and core layout (C1 to C6, L1 to L5)
      - capacitive divider CFF / CFB at FB: the loop sees VOUT at once, not through the tap
        tree, which is starved while VOUT is low
      - row fastup_peak (1 and 2 us ramps, 0 and 100 uA)
-     - see the results table
+     - handled
    * - C2 the bias's injector fires again on fast VIN rises
      - low
      - not changed
@@ -229,12 +230,12 @@ The landed circuit and core layout (C1 to C6, L1 to L5)
      - medium
      - none needed
      - row startup_slow_peak_5v5
-     - see the results table
+     - handled
    * - C4 a deep brown-out restarts on thin margin
      - medium
      - the margin shown
      - row restart_time (dips to 0, 0.5, 0.8, 1.0 V)
-     - see the results table
+     - handled
    * - C5 the bias's NMOS cascode in triode at 2.0 V
      - low
      - not changed

@@ -15,7 +15,7 @@ RUN/spec/model/tt/ramp_transistors and ramp_model. Writes into DIR (default doc/
   line_step.png        linestep bench, VIN 2.0 -> 3.3 V at 0.33 V/us at 100 uA, three corners
   psrr.png             psrr bench, 1 mA, three corners
   loop.png             loop bench, loop gain and phase at 0 and 1 mA, three corners
-  noise.png            noise bench at tt, output noise density at 100 uA and 1 mA
+  noise.png            noise bench at ss_cold, output noise density at 100 uA and 1 mA
   trim.png             codes bench, VOUT at the 32 trim codes, three corners
   mode_change.png      sleepstep bench at 100 uA: into sleep and back, then the load ramp
   flag.png             bor bench, active: VOUT and BOR_N on a VIN fall to 1.5 V and back
@@ -605,13 +605,15 @@ def plot_loop(roots, out):
 def plot_noise(roots, out):
     w = {}
     for il in (1e-4, 1e-3):
-        d, figs = checked_run(roots, "noise", "tt", iload=il)
+        # ss_cold: at tt and ff_hot the kit gives the fully-on thick-oxide switches (MSR, MTS,
+        # MBL, MSWQ) negative thermal noise and ngspice's total reads nan
+        d, figs = checked_run(roots, "noise", "ss_cold", iload=il)
         f, dens = noise_curve(d)
         rms, n1k, n10k = noise_figures(f, dens)
         for mine, name in ((rms, "noise_uvrms"), (n1k, "noise_1k_nv"), (n10k, "noise_10k_nv")):
             agree("noise %g A" % il, mine, figs, name)
         w[il] = (d, f, dens, rms, n1k, n10k)
-    plt, fig, ax = _figure("Output noise density at tt, 3.3 V, 27 C, code 16 (transistors, .noise)")
+    plt, fig, ax = _figure("Output noise density at ss_cold, 2.0 V, -40 C, code 16 (transistors, .noise)")
     a = ax[0][0]
     for (il, (_, f, dens, rms, n1k, n10k)), col in zip(w.items(), ("tab:blue", "tab:red")):
         a.loglog(f, dens * 1e9, color=col, ls="--" if il < 1e-3 else "-",

@@ -134,9 +134,12 @@ BOR_N is high, so the regulator starts and recovers from a brown-out in active m
   load (scratch loop, schematic). CFF (42 x 42 um MIM, VOUT to FB) and CFB (25 x 25 um,
   FB to VSS) make the divider capacitive above ~30 kHz, which gave the margin back.
 - Noise. The string's thermal noise at FB is sqrt(4kT x 1.6 Mohm) ~ 160 nV/rtHz, 1.5 x at
-  VOUT: the divider's share of the output noise grows from ~22 to ~57 uV rms (10 Hz to
-  100 kHz, estimate from the architecture's figures), less where CFF shunts it above its
-  corner. The noise bench gives the total (datasheet).
+  VOUT, which would raise the divider's share from ~22 to ~57 uV rms (10 Hz to 100 kHz) if
+  nothing shunted it; CFF does above ~30 kHz. The noise bench at ss_cold reads 42.6 uV rms
+  (10 Hz to 100 kHz, 100 uA) against 37.9 uV rms for the 900 kohm string, the divider giving
+  38.5 of 54.1 uV rms over 10 Hz to 1 MHz (datasheet, run N). At tt and ff_hot the kit gives
+  the fully-on thick-oxide switches negative thermal noise and the bench fails, so we have no
+  figure there.
 - Mode changes. At nA idles the drive's sense node SL, which carries CSL (5 pF), settles
   in ~0.1 to 1 ms while the replica's sense node followed at once, so on entering sleep
   the replica's idle at D1 and the real one at the gate parted for ~1 ms: VOUT sagged

@@ -258,3 +258,27 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   2.14 / 1.37 V; (4) the sleep idle on a weak long device (kept for Q4): 2.20 / 1.23 V,
   0.65 V at ff_hot. The rows stay in signoff/pending; a faster sleep loop costs current
   that Q4 does not leave.
+
+## Model: the slope drive's one-pole law stopped fitting
+- Symptom: the model bench failed at tt: "drive: one-pole law misses the data by 0.152
+  (relative rms)" (bound 0.15), after the sleep idle moved to MRNQS.
+- Cause: at the sleep idle (~0.3 nA) the sensor's pole fell to ~200 Hz, and above it the
+  drive's own current died away while the pass device's and the output mirrors' direct
+  capacitive answers to VIN stayed: the law had no term for them.
+- Fix: I = jw (K / (1 + jw taud) + Cd) for each node, in both modes, and a check that the
+  pole lies near the fitted band (doc/model.md).
+
+## Noise bench at tt and ff_hot reads nan
+- Symptom: noise bench at tt and ff_hot: "onoise_total.m.xdut.xbias.xmsr... = -nan".
+- Cause: the kit's model gives a fully-on nfet_g5v0d10v5 negative thermal noise; the sleep
+  mode added four such switches (MSR, MTS, MBL, MSWQ) that are on in active mode.
+- Fix: none in the circuit yet; the bench refuses the figure, the datasheet gives ss_cold,
+  where the figure is valid.
+
+## Slope path's idle on the drawn core 2.6 x the schematic's
+- Symptom: iq 5.42 uA on the extracted core against 4.90 uA on the schematic (tt).
+- Cause: MRQ was W = 4 in the schematic but drawn as four 1/2 fingers of MRPQ's size; a
+  narrow finger carries more than a quarter of a 4 um device, so the drawn mirror gave
+  ~130 nA into VB against 50 nA.
+- Fix: the schematic names the fingers (W = 1, mult = 2), MRQ is two fingers and MRNQ the
+  minimum width: 4.86 uA (run S).

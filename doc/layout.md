@@ -174,7 +174,10 @@ Cc as extracted: nine cap_mim_m3_1 units of 50 x 50 um, 45.27 pF by the kit's mo
 (metal4 over metal3 across the MIM) as a real capacitance. It is not one: capm lies between the
 plates at metal4's potential. So the loop of every bench on the extracted core sees ~47.3 pF
 against the ~45.3 pF of the silicon, ~4% optimistic, and we never cite the 2 pF as real (L2).
-(phase margin at the smaller Cc: see the run named in the design notes)
+With the duplicated part taken out (the extracted RZM-VOUT wire capacitance set from 2.015 pF
+to the ~0.125 pF of its routes, in a copy of the CI run's ff_hot, no-load loop deck at
+b29ca6a), the phase margin at ff_hot, no load, is 62.0 deg against 63.1 deg as extracted: about 1 deg of the row's margin is the
+counted-twice capacitance.
 CSL likewise gets 0.217 pF between SL and VIN beside its 5.03 pF, CSLR about the same between
 SLR and VSS, and CVB about 88 fF between VB and VSS beside its 2.07 pF (32.15 um squares).
 
@@ -185,12 +188,11 @@ SLR and VSS, and CVB about 88 fF between VB and VSS beside its 2.07 pF (32.15 um
 build/netlist/core.spice (ota, pass, drive and ip/core.spice), the schematic that
 signoff/core.toml reads. `make layout-png` draws the picture above from that GDS.
 
-`signoff run signoff/core.toml` (signoff 1.6c) on the tree of 97940fc with the drive's schematic
-carrying CSLR and CVB and this layout, 27 s: DRC passes (Magic's rules and the kit's KLayout
-deck), LVS matches (67 devices and 8 ports), pex passes, the row core_vout is met at every
-corner, and the planted fault tests/faults/layout_cc_unit_open.patch (the metal4 joints between
-the rows of Cc top plates written out as a list with one pair missing, so one unit's top plate
-floats) is caught by LVS; SIGNOFF PASS. With tests/faults/cc_one_unit.patch applied (one Cc unit
+`signoff run signoff/core.toml` (signoff 1.6c) in the `.ci/run` of commit b29ca6a on a clean
+clone: DRC passes (Magic's rules and the kit's KLayout deck), LVS matches (67 devices and 8
+ports), pex passes, the row core_vout is met at every corner, and the planted fault
+tests/faults/layout_cc_unit_open.patch (the metal4 joints between the rows of Cc top plates
+written out as a list with one pair missing, so one unit's top plate floats) is caught by LVS; SIGNOFF PASS. With tests/faults/cc_one_unit.patch applied (one Cc unit
 in schematic and layout) LVS still matches. Not run: density rules (not asked of an analog
 block), antenna rules, resistance extraction (parasitics = "c"), mismatch of the drawn core.
 
@@ -201,7 +203,7 @@ mode (SLP at VSS, SLPN at VIN), after a 10 us VIN ramp; VOUT averaged over 500 t
 
 | corner | tt (3.3 V, 27 C) | ss_cold (2.0 V, -40 C) | ff_hot (5.5 V, 125 C) |
 |---|---|---|---|
-| vout_v (V) | 1.80002 | 1.79975 | 1.80125 |
+| vout_v (V) | 1.80001 | 1.79976 | 1.80098 |
 
 The before figures of the extraction come from the same command on the layout and schematics
 of 97940fc (the core before CSLR and CVB), built in a scratch copy; the 9ac227c figure from the

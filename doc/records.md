@@ -7,6 +7,11 @@ tests/test_records.py). It writes build/records/: psrr.csv, load.csv, line.csv a
 a failed point is a row marked FAILED), psrr_curves.csv and summary.txt. The make target
 fails if any run, point or figure fails.
 
+**Not re-run on the sleep-mode design.** The records below are of the design at 397aeca: the
+900 kohm divider, no capacitive divider at FB, no tail boost, and a one-pole slope drive in
+the model. The model and the circuit have changed since (doc/model.md); the figures stand for
+that design only.
+
 **The run.** `make records` at commit 397aeca. The working tree had uncommitted changes that
 these runs do not use: a noise bench and its plots (benches/noise.sp, benches/post.py,
 signoff/bunker_rail.toml, doc/plots.py, tests/test_plots.py), signoff/pending and
