@@ -313,3 +313,47 @@ Time per run, 20 samples and the nominal runs, `-j 3`, wall / CPU:
 - The own rows above on c9c1eb1, and `signoff run` with them (only `signoff sim` of the line
   and linestep benches on 5b0e0b6).
 - The model (not built); an extracted bias cell, divider or tap tree (not drawn).
+
+## The sleep mode and the flag at the crossings (b29ca6a, extracted core)
+
+We ran the benches that came with the sleep mode and the flag once at the eight crossings,
+on the tree of b29ca6a (the core as Magic's extraction, the other blocks as schematics), with
+a scratch configuration (/tmp/xing3/cross.toml: `include` of signoff/bunker_rail.toml and
+the eight `[[corner]]` entries above):
+
+- XS: `signoff sim /tmp/xing3/cross.toml sleep sleeploop sleepstep sleepstart bor fastup restart --corner CROSS --samples 0 -j 6 --out /tmp/xing3/x_new`
+- XF: `signoff sim /tmp/xing3/cross.toml line --corner fs_3v3 --at iload=1e-3 -j 6 --out /tmp/xing3/x_line_fs`
+- MS: the sleep bench over 20 mismatch samples at ss_cold and ff_hot (a row of the scratch
+  configuration, sleep.iq_ua with `samples = 20`): `signoff sim /tmp/xing3/cross.toml sleep --corner ss_cold,ff_hot -j 6 --out /tmp/xing3/mm_sleep`
+
+| figure (row) | lowest (crossing) | highest (crossing) | limit |
+|---|---|---|---|
+| sleep current (sleep_iq_corners) | 0.433 uA (ss_5v5_cold) | 0.663 uA (ff_2v0_hot) | < 1 uA |
+| sleep minus active (sleep_shift) | -0.348 % (tt_hot_rhi_clo) | -0.092 % (tt_cold_rlo_chi) | +-0.5 % |
+| sleep phase margin (sleep_phase_margin) | 77.2 deg (tt_hot_rhi_clo, 0 A) | 90.6 deg | >= 45 deg |
+| VOUT through entry and exit (sleep_change_dip, _peak) | 1.786 V (sf_3v3, 100 uA) | 1.814 V (ff_2v0_hot, 10 uA) | 1.72 to 1.98 V |
+| wake-up ramp undershoot / recovery | 4.97 mV / 0.011 % | 20.8 mV / 0.229 % | 100 mV / 1 % |
+| start-up with SLEEP high, to 1.71 V | 37.3 us (ff_2v0_hot) | 67.2 us (ss_5v5_cold) | 1 ms |
+| start-up with SLEEP high, peak | 1.807 V | 1.816 V | 1.90 V |
+| start-up with SLEEP high, BOR_N edges | 1 | 1 | exactly 1 |
+| load step 10 -> 100 uA in 1 us in sleep (sleep_step_dip) | **1.581 V** (tt_hot_rhi_clo) | 1.688 V (ff_2v0_cold) | >= 1.62 V |
+| VOUT at BOR_N's fall, active / sleep (bor_fall) | 1.6545 V (ss_5v5_cold) | 1.6624 V (ff_2v0_hot) | 1.62 to 1.71 V |
+| hysteresis (bor_hysteresis) | 45.2 mV (ff_2v0_hot) | 55.2 mV (ss_5v5_cold) | 10 to 60 mV |
+| BOR_N with VREF at 1.0 V (bor_vref_low) | 0 rises | 0 rises | 0 |
+| fast power-up to 5.5 V (fastup_peak) | 1.830 V | 1.965 V (ff_2v0_hot, 0 A, 2 us) | 1.98 V |
+| restart after a dip (restart_time) | 3.1 us | 62.1 us (ss_2v0_hot, to 0 V) | 200 us |
+
+- The load step in sleep misses at the three 125 C crossings (1.581 to 1.590 V) as at ff_hot;
+  it is pending (signoff/pending). The sleep bench's own load ramps (0 -> 10 -> 100 uA in
+  50 us) pulse BOR_N at the 125 C crossings and at sf and fs (2 to 4 edges), as at tt and
+  ff_hot (row sleep_load_flag, pending).
+- XF: the line bench at fs, 1 mA, now dips to 1.668 V (1.618 V on the earlier design) and
+  peaks at 1.963 V, so the fs crossing no longer misses; at fs and 125 C it peaks at 1.998 V,
+  like the pending rows at 125 C with ss devices; in sleep at fs it peaks at 2.195 V.
+- MS: the sleep current over 20 samples is 0.371 to 0.429 uA at ss_cold and 0.680 to
+  0.768 uA at ff_hot (sigma 17 and 25 nA). The sleep-minus-active shift under mismatch spans
+  -0.66 to -0.03 % at ss_cold and -0.59 to -0.34 % at ff_hot: in sleep the drive's residual
+  idle meets a 62 nA tail, so a die's offset moves by up to ~0.5 % between the modes. The
+  row sleep_shift holds it on the mismatch-free circuit only; the datasheet says so.
+- Not run at the crossings: the line and linestep benches in sleep (pending at the three
+  corners), the model bench, the noise bench.

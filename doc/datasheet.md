@@ -83,6 +83,12 @@ its bias. VOUT stays regulated at the trimmed code (run S):
 | start-up with SLEEP high | to 1.71 V / peak, 10 uA | 59 / 1.810 | 67 / 1.807 | 37 / 1.816 | us / V |
 | load step 10 -> 100 uA in 1 us, in sleep | lowest VOUT | 1.644 | 1.677 | 1.597 | V |
 
+Over 20 mismatch samples (doc/crossings.md, run MS) the sleep current stays within 0.37 to
+0.43 uA at ss_cold and 0.68 to 0.77 uA at ff_hot, and VOUT in sleep sits up to 0.66% below
+VOUT in active on some dies: the trim, made in active mode, leaves that much in sleep.
+Load rises from near zero are slow to follow in sleep: 0 -> 10 uA in 50 us takes VOUT to
+~1.63 V and pulses BOR_N (pending).
+
 Sleep starts about 0.3 ms after BOR_N rises (the level shifter waits for VOUT to settle), so
 a start-up with SLEEP tied high comes up in active mode and enters sleep once regulated. The
 load step in sleep misses 1.62 V at ff_hot (pending): keep loads in sleep from jumping by
