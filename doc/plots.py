@@ -705,8 +705,8 @@ def plot_trim_model(recdir, out):
 
 
 def plot_mode_change(roots, out):
-    plt, fig, ax = _figure("Mode change at 100 uA: SLEEP high at 0.3 ms, low at 2.3 ms, then the load "
-                           "ramp to 1 mA from 2.31 ms: VOUT (transistors)")
+    plt, fig, ax = _figure("Mode change at 100 uA: sleep 0.3 to 2.3 ms, then the ramp to 1 mA: "
+                           "VOUT (transistors)")
     a = ax[0][0]
     curves = []
     folders = []

@@ -182,15 +182,19 @@ the production trim procedure and its tester's command line in trim/tests/):
 
     make test
 
-Outside CI: `make records` runs the model's long records (doc/records.md, about 2.5 min) and
-`make plots` redraws the datasheet's plots (about 6 min; it installs matplotlib 3.9.2).
-`.ci/run` installs the Python packages, builds the netlists from the schematics, the core's
-layout from layout/core.tcl and the model from model/bunker_rail.va, runs `make test`, then `signoff run` on each configuration in
-signoff/ (signoff/core.toml: the drawn core's DRC, LVS, extraction and row;
-signoff/bunker_rail.toml: every row on the extracted core, the model bench and both circuit
-faults), and prints `signoff/pending`.
-On this machine (8 cores) it took 661 s at commit e71dc49 (the model bench and the second
-circuit fault added about 200 s to the 462 s of b9e0410).
+Outside CI: `make records` runs the model's long records (doc/records.md; not re-run on the
+sleep-mode design) and `make plots` redraws the datasheet's plots (it installs matplotlib
+3.9.2). `.ci/run` installs the Python packages, builds the netlists from the schematics, the
+core's layout from layout/core.tcl and the model from model/bunker_rail.va, runs `make test`,
+then `signoff run` on each configuration in signoff/ (signoff/core.toml: the drawn core's DRC,
+LVS, extraction, row and layout fault; signoff/bunker_rail.toml: every row on the extracted
+core, the model bench and three circuit faults), and prints `signoff/pending`. On this
+machine (8 cores) it took 1298 s on a clean clone at commit b29ca6a.
+
+Planted faults: the bias's start-up injector cut (caught by bias_startup), Cc as one MIM
+unit in schematic and layout (caught through the model's phase margin), the bias's sleep
+switch wired to SLP instead of SLPN (caught by sleep_iq), and one Cc unit's top plate left
+open in the layout (caught by LVS in signoff/core.toml).
 
 ## Sign-off
 
