@@ -112,7 +112,7 @@ On the flag's own slope (VIN 3.3 -> 1.5 V in 1 ms, VOUT falling ~1.8 V/ms, 100 u
 | hysteresis (rise minus fall) | active / sleep | 51.5 / 50.4 | 55.2 / 54.8 | 46.1 / 45.2 | mV |
 | VOUT at BOR_N's fall, 20 mismatch samples a corner | active | 1.648 to 1.674 over all | | | V |
 | VOUT at BOR_N's rise during start-up | VIN 0 -> 3.3 V in 10 us | 1.712 | 1.712 | 1.719 | V |
-| flag current | from VOUT, both modes | ~70 | | ~110 | nA |
+| flag current | from VOUT, active / sleep; the cell alone, its design benches (schematic), not run S | 72 / 69 | 47 / 45 | 117 / 108 | nA |
 
 The hysteresis is the taps' 21 mV plus the delay on the slope (deglitch and comparator) at
 both edges. A fast load step that takes VOUT below the threshold for more than the deglitch

@@ -127,7 +127,8 @@ BOR_N is high, so the regulator starts and recovers from a brown-out in active m
 - Loop. The tail falls to 1/32 and the pass device's minimum current to 1/8, so the
   crossover falls to ~1 kHz while the output pole at no load falls to ~8 kHz; with
   1/gm_pass ~150 kohm against Rz the zero lies in the right half plane near 30 kHz, far
-  above the crossover. The sleeploop bench shows 78 to 91 deg (rows sleep_phase_margin).
+  above the crossover. The sleeploop bench shows 76.5 to 90.6 deg at the three corners (row
+  sleep_phase_margin, run S of the datasheet: CI at b29ca6a, extracted core).
 - Divider. We chose one tapped string for both modes with a switched bleeder: one trim law,
   and the flag's taps T0 and T3 carry current in both modes (Q3). The string's Thevenin
   resistance at FB is ~1.6 Mohm, a pole near the crossover that cost 17 deg at ff_hot, no
@@ -170,7 +171,7 @@ BOR_N is high, so the regulator starts and recovers from a brown-out in active m
   0.7057 = 1.700 V plus the pair's offset; a 6 us deglitch on the falling side (RD, CD) lets
   the in-window line dips pass and adds ~10 mV on the 1.8 V/ms slope. A stack of ten long
   devices gated by VREF holds the flag low below ~1.1 V of VREF (Q5). The flag draws ~70 nA
-  from VOUT in both modes: its tail and its bias lines take sleep units switched by SLP.
+  from VOUT in both modes at tt (its design benches, the cell alone, schematic): its tail and its bias lines take sleep units switched by SLP.
 
 ## Trimmed spread over VIN and temperature
 
