@@ -271,3 +271,22 @@ The landed circuit and core layout (C1 to C6, L1 to L5)
      - the kit's tech LEF figures cited with the 125 C derating
      - doc/layout.md, layout/core.tcl
      - handled
+
+Findings after the sleep landing (B1, D1)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 28 12
+
+   * - finding
+     - severity
+     - fix
+     - test or run
+     - state
+   * - D1 datasheet claimed more than holds: sleep and line events with fs devices at 125 C,
+       small steps without their base load
+     - low
+     - datasheet states the fs cases and the small steps' base loads and dips
+     - doc/datasheet.md; smallstep bench's printed excursions
+     - handled

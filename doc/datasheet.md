@@ -20,7 +20,7 @@ timer that draw microamps most of the time and up to 1 mA when they run.
 | VREF | input | 1.20 V reference, a MOS gate (no DC current); the benches feed it through 10 kohm |
 | TRIM4..TRIM0 | inputs | trim code, binary, TRIM4 the MSB; static levels of the 1.8 V domain (high 1.62 to 1.98 V, low 0 V); code 16 (10000) is the untrimmed code |
 | SLEEP | input | high (a VOUT-domain level) asks for sleep mode; read as active while BOR_N is low, and for ~0.3 ms after BOR_N rises; an undriven SLEEP is held low by a keeper |
-| BOR_N | output | brown-out flag, 0 / VOUT, drives ~0.5 pF; low while VOUT is below its threshold, while VREF is below ~1.1 V, and while the flag is unpowered |
+| BOR_N | output | brown-out flag, 0 / VOUT, drives ~0.5 pF; low while VOUT is below its threshold, while VREF is below ~1.1 V, and while the flag is unpowered (in sleep with fs devices at 125 C it also falls with VOUT in its window: see Sleep mode) |
 
 The trim pins drive the tap tree's transmission gates directly: there is no latch or logic
 in the macro for them. SLEEP passes a level shifter with no static current.
@@ -36,7 +36,7 @@ in the macro for them. SLEEP passes a level shifter with no static current.
 | VREF | | 1.20 | V | present when VIN rises; VOUT = VREF / k(code) |
 | TRIM and SLEEP levels | 1.62 | 1.8 | 1.98 V (high) | 0 V low |
 | VIN ramp at power-up | 1 us | | | 0 to 5.5 V in 1 us and slower ramps keep VOUT under 1.98 V (rows fastup_peak, startup_slow_peak_5v5) |
-| VIN slope while regulating, active | | | 0.35 V/us | 2.0 -> 5.5 V in 10 us and 0.33 V/us rises stay in 1.62 to 1.98 V at the three corners; at 125 C with ss devices the peaks reach ~2.00 V (pending) |
+| VIN slope while regulating, active | | | 0.35 V/us | 2.0 -> 5.5 V in 10 us and 0.33 V/us rises stay in 1.62 to 1.98 V at the three corners; at 125 C with ss or fs devices the peaks exceed 1.98 V (ss: pending rows; fs: doc/crossings.md) |
 | VIN slope while regulating, sleep | | | | not supported at 0.35 V/us: the sleep loop is slow (pending rows, below) |
 | external output capacitor | | none | | not characterised with one |
 
@@ -94,7 +94,12 @@ a start-up with SLEEP tied high comes up in active mode and enters sleep once re
 load step in sleep misses 1.62 V at ff_hot (pending): keep loads in sleep from jumping by
 more than a few tens of microamps within a microsecond, or leave sleep first. VIN steps of
 0.35 V/us in sleep take VOUT out of the window (1.31 to 2.32 V over the corners, pending);
-BOR_N then falls and the regulator returns to active mode until VOUT is back.
+BOR_N then falls and the regulator returns to active mode until VOUT is back. With fs
+devices (fast NMOS, slow PMOS) at 125 C sleep does not hold: BOR_N falls soon after each
+entry, although VOUT is inside its window, and the regulator returns to active mode; sleep
+is retried about 0.3 ms later, so BOR_N pulses and the input current stays far above the
+sleep figures. Skewed process corners are not among the specification's corners; our sleep
+runs at the crossings used fs devices at 27 C only.
 
 ![mode change](plots/mode_change.png)
 
@@ -172,11 +177,16 @@ Run S unless said; rows named in brackets.
 - Fast load steps: 10 uA -> 1 mA in 1 us takes VOUT down to 1.44 to 1.55 V; a release of
   1 mA in 1 us takes it to 1.99 to 2.12 V, then down to 1.61 V at tt (loadstep_dip,
   release_peak, release_dip; pending). **Load edges of 1 mA in 1 us are not supported.**
-  Steps of 100 uA in 100 ns ring with under 1% overshoot (smallstep_ring).
+  Steps of 100 uA in 100 ns from bases of 10 uA and 0.9 mA (the smallstep bench) ring with
+  under 1% overshoot (smallstep_ring), but the step from 10 uA takes VOUT 140 / 166 / 198 mV
+  down (ss_cold / tt / ff_hot), below 1.62 V at ff_hot; from 0.9 mA the dip is 18 to 24 mV
+  (the bench's printed excursions; `signoff sim` on the tree of 47be537, extracted core).
+  From no load such a step takes VOUT below 1.62 V at every corner.
 - Line steps while regulating, active: VIN 2.0 -> 5.5 -> 2.0 V in 10 us keeps VOUT within
   1.625 to 1.972 V at the three corners (line_peak, line_dip); 2.0 -> 3.3 V at 0.33 V/us
-  peaks at 1.936 to 1.977 V (line_step_peak). With ss devices at 125 C the peaks reach 1.994
-  and 2.001 V (line_peak_hot, line_step_peak_hot; pending).
+  peaks at 1.936 to 1.977 V (line_step_peak). At 125 C with ss or fs devices the peaks
+  exceed 1.98 V: 1.994 and 2.001 V with ss (line_peak_hot, line_step_peak_hot; pending),
+  1.998 V on the line bench with fs (doc/crossings.md).
 - Power-up: VIN 0 -> 3.3 V in 10 us reaches 1.71 V in 41 to 73 us with no overshoot; 0 ->
   5.5 V in 1 or 2 us peaks at 1.84 to 1.97 V (fastup_peak); slower ramps to 3.3 or 5.5 V peak
   at up to 1.95 V (startup_slow_peak, startup_slow_peak_5v5). BOR_N rises once, at VOUT
@@ -195,7 +205,7 @@ Run S unless said; rows named in brackets.
 ![start-up](plots/startup.png)
 
 Not supported: load edges of about 1 mA in a microsecond or faster; VIN slopes of 0.33 V/us
-or more at 125 C with ss devices, or in sleep; loads that source current into VOUT; an
+or more at 125 C with ss or fs devices, or in sleep; loads that source current into VOUT; an
 external output capacitor (not characterised).
 
 ## PSRR and loop gain
