@@ -139,13 +139,17 @@ def line(tab):
 
 
 def brownout(tab):
-    # VIN {vdd} -> 1.2 V from 600 us, back from 850 us, recorded to 1300 us; t_back_us: from
-    # the start of VIN's return until VOUT stays within 1% of its final value
-    figs = _event(tab, 600e-6, 1300e-6)
+    # VIN {vtop} -> {vdip} from 150 us, back from 360 us, recorded to 470 us
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
-    vend = dict(figs)["vend_v"]
-    t_back = m.settle_time(t, v, 850e-6, vend, 0.01 * vend)
-    return figs + [("t_back_us", 1e6 * t_back)]
+    t_sag, t_back, t_stop = 150e-6, 360e-6, 470e-6
+    m.require_span(t, t_stop)
+    m.plateau(t, v, t_sag - 20e-6, t_sag, tol=2e-3)
+    vsag = m.value_at(t, v, t_back)
+    vmin, _ = m.extremes(t, v, t_sag, t_stop)
+    vend = m.plateau(t, v, t_stop - 10e-6, t_stop)
+    t_up = m.settle_time(t, v, t_back, vend, 0.01 * vend)
+    return [("vpeak_v", m.peak(t, v, t_back, t_stop)), ("vmin_v", vmin), ("vsag_v", vsag),
+            ("vend_v", vend), ("t_back_us", 1e6 * t_up)]
 
 
 # sleep: SLEEP high 200 us .. 4.7 ms; plateau ends (s) of sleep 0 / 10 / 100 uA, active 100 / 10 / 0 uA
@@ -467,7 +471,7 @@ def noise(tab):
 
 BENCHES = {
     "whole": (whole, "whole.dat", ["time", "v(vout)"]),
-    "brownout": (brownout, "brownout.dat", ["time", "v(vout)", "v(xdut.xcore.gate)"]),
+    "brownout": (brownout, "brownout.dat", ["time", "v(vout)"]),
     "iq": (iq, "iq.dat", ["time", "v(vout)", "iin"]),
     "startup": (startup, "startup.dat", ["time", "v(vout)", "v(bor_n)"]),
     "startramp": (startramp, "startramp.dat", ["time", "v(vout)"]),
