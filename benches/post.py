@@ -139,9 +139,9 @@ def line(tab):
 
 
 def brownout(tab):
-    # VIN {vtop} -> {vdip} from 150 us, back from 360 us, recorded to 470 us
+    # VIN {vtop} -> {vdip} from 250 us, back from 460 us, recorded to 570 us
     t, v = m.column(tab, "time"), m.column(tab, "v(vout)")
-    t_sag, t_back, t_stop = 150e-6, 360e-6, 470e-6
+    t_sag, t_back, t_stop = 250e-6, 460e-6, 570e-6
     m.require_span(t, t_stop)
     m.plateau(t, v, t_sag - 20e-6, t_sag, tol=2e-3)
     vsag = m.value_at(t, v, t_back)

@@ -204,21 +204,21 @@ def test_restart_time(tmp_path, monkeypatch):
 
 
 def test_brownout_return_peak():
-    t = np.linspace(0, 470e-6, 47001)
-    # spike at 60 us (before the window), sag to 1.6 V, back from 360 us with a 1.95 V peak
-    # at 365 us that falls to 1.80 V at 380 us
-    v = np.interp(t, [0, 20e-6, 59e-6, 60e-6, 61e-6, 150e-6, 160e-6, 360e-6, 365e-6, 380e-6,
-                      470e-6], [0, 1.8, 1.8, 2.2, 1.8, 1.8, 1.6, 1.6, 1.95, 1.80, 1.80])
+    t = np.linspace(0, 570e-6, 57001)
+    # spike at 60 us (before the window), sag to 1.6 V, back from 460 us with a 1.95 V peak
+    # at 465 us that falls to 1.80 V at 480 us
+    v = np.interp(t, [0, 20e-6, 59e-6, 60e-6, 61e-6, 250e-6, 260e-6, 460e-6, 465e-6, 480e-6,
+                      570e-6], [0, 1.8, 1.8, 2.2, 1.8, 1.8, 1.6, 1.6, 1.95, 1.80, 1.80])
     figs = dict(post.run_table("brownout", {"time": t, "v(vout)": v}))
     assert figs["vpeak_v"] == pytest.approx(1.95)
     assert figs["vsag_v"] == pytest.approx(1.6)
     assert figs["vmin_v"] == pytest.approx(1.6)
     assert figs["vend_v"] == pytest.approx(1.80)
-    # leaves 1.80 V + 1% (1.818 V) for good at 365 + 15 x 0.132 / 0.15 us
+    # leaves 1.80 V + 1% (1.818 V) for good at 465 + 15 x 0.132 / 0.15 us
     assert figs["t_back_us"] == pytest.approx(5.0 + 15.0 * 0.132 / 0.15, rel=1e-3)
     # a record that stops early, or VOUT not settled before the sag, fails
     with pytest.raises(m.MeasureError):
-        post.run_table("brownout", {"time": t[t < 400e-6], "v(vout)": v[t < 400e-6]})
-    v2 = v + np.where((t > 135e-6) & (t < 140e-6), 5e-3, 0.0)
+        post.run_table("brownout", {"time": t[t < 500e-6], "v(vout)": v[t < 500e-6]})
+    v2 = v + np.where((t > 235e-6) & (t < 240e-6), 5e-3, 0.0)
     with pytest.raises(m.MeasureError):
         post.run_table("brownout", {"time": t, "v(vout)": v2})

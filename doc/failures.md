@@ -282,3 +282,69 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   ~130 nA into VB against 50 nA.
 - Fix: the schematic names the fingers (W = 1, mult = 2), MRQ is two fingers and MRNQ the
   minimum width: 4.86 uA (run S).
+
+## VOUT overshoot on VIN's return from a sag in dropout
+- Symptom: brownout bench (VIN 3.3 V down to 1.3 to 1.9 V in 10 us, held 200 us, back in
+  10 us): VOUT peaked at 2.360 V at tt with no load after a sag to 1.75 V, 2.251 V at
+  100 uA (signoff sim, extracted core at faa560c); the startup row allows 1.90 V.
+- Cause: in the sag the loop is saturated and the ota pulls the gate to its floor (tt,
+  1.6 V, 100 uA: VSG 1.38 V against 0.97 V once regulating at 3.3 V). The pass keeps that
+  excess drive while VIN comes back, so VOUT follows VIN until the ota has lifted the gate
+  by the excess at its tail current. The start-up clamp stays disarmed: the bias runs down
+  to ~1.2 V of VIN, so the leaker holds BST at VIN.
+- Attempts (scratch decks of the extracted core with devices added to its netlist, ngspice
+  45 with signoff's start-up file, sags to 1.3 / 1.6 / 1.75 V at 0 / 100 uA / 1 mA, the
+  worst peak over tt, ss_cold and ff_hot unless said):
+  1. A PMOS from VOUT to the gate, gate on the leaker's bias node PR, well at VIN (its
+     current falls e-fold per UT of VSD): 2.17 V (100 um), 2.02 V (200 um), 1.96 V (400 um,
+     tt) down to 1.92 V (800 um); its gate capacitance on PR delayed the leaker, and the
+     start-up at ss_cold, 1 mA, slowed from 73 to ~170 us.
+  2. The same PMOS on a diode node of its own (PA, 50 nA): 1.93 V, but a symmetric device
+     also conducts from the gate into VOUT whenever the gate sits within ~0.1 V of VIN: the
+     fastup peak at ff_hot rose from 1.965 to 2.010 V.
+  3. The start-up clamp re-armed by a VSD sensor pulling BST down: 1.80 to 1.89 V at tt, but
+     with no load in the sag the clamp lifted the gate, Cc kicked VOUT above VIN, and the
+     loop relaxed between 1.31 and 1.83 V with BOR_N pulsing. Re-arming the clamp by cutting
+     the leaker alone leaves BST at VIN, and the clamp diode conducts only after VIN has
+     risen by ~0.6 V, after the peak.
+  4. The VSD sensor's current mirrored out of D1 (M4 lifts the gate, no path from the gate
+     into VOUT): 1.89 to 1.92 V with a gain of 3; at ss_cold the line bench's falling edge
+     (VIN back to 2.0 V, where VSD dips to tens of mV) then pulsed BOR_N twice and the
+     release dip fell from 1.751 to 1.553 V; with the gain cut to 1 the sags peaked at
+     2.12 V again. A static threshold cannot lie both below the tens of millivolts of VSD
+     that line and load edges give at VIN 2.0 V and above what a sag needs.
+- Fix: attempt 4 with a filter. The sensor's current charges ~2 pF through a diode of
+  nanoamps (MAF, CAF), so edges of a few microseconds pass and a sag is caught; the filter
+  also holds the gate up through the 10 us return, so VOUT comes back from below instead of
+  following VIN. MAZ is one finger, the gain sits in MAS (9 fingers): with three MAZ
+  fingers its leakage at 125 C moved VOUT in sleep (sleep_shift -0.50% at ff_hot,
+  scratch). On the drawn core the sags in dropout peak at 1.836 to 1.865 V (ss_cold; tt
+  and ff_hot up to 1.863 and 1.875 V; signoff sim of the brownout bench at every corner).
+
+## VOUT dips on entering a sag at no load (open)
+- Symptom: brownout bench with no load: as VIN falls below ~1.8 V, VOUT drops to 0.82 V
+  (ss_cold, sag to 1.3 V), 1.21 V (ss_cold, 1.75 V) and 1.33 V (tt, 1.75 V) before it
+  settles ~80 mV below VIN; at 100 uA and 1 mA it does not (signoff sim, drawn core).
+  Before the anti-saturation path VOUT followed VIN down and dipped after the return
+  instead (1.45 V at tt, 1.75 V).
+- Cause: at no load VOUT stays above the falling VIN, so VSD turns negative and the sensor
+  conducts tens of times its threshold current; MAZ lifts the gate to VIN at once, and the
+  ota then brings it back at its 2 uA tail (~25 us) while VOUT discharges at ~20 mV/us.
+- Not mended: the mend we see is a cap on MAZ's current a little above the tail (an NBIAS
+  copy in its source), so the gate is lifted at ~1 uA / 57 pF instead of at once.
+
+## VIN's return from the edge of dropout (open)
+- Symptom: brownout bench, sag to 1.9 V: VOUT peaks at 1.93 V at tt at every load
+  (limit 1.90 V; signoff sim, extracted core at faa560c). The same bench with the sag at
+  2.0 V, inside the supply range, peaks at 1.92 to 1.93 V (scratch).
+- Cause: at 1.9 V the loop still regulates with VSD ~0.1 V, the pass at the edge of triode.
+  As VIN rises the pass leaves triode (+7% of its current at constant VSG between VSD 0.1
+  and 0.2 V, tt) while the slope drive lags VIN in the first ~0.3 us (VSG +5 mV), so VOUT
+  rises ~130 mV before the ota and the drive catch it: the line-step overshoot of the
+  line_step_peak row (1.936 to 1.977 V at 0.33 V/us, limit 1.98 V), seen against 1.90 V.
+- Attempts: (1) the anti-saturation path above, which barely acts at VSD 0.1 V: 1.908 /
+  1.909 / 1.913 V at ss_cold / tt / ff_hot (signoff sim, drawn core); scratch decks of the
+  extracted core for the others: (2) the slope sensor's idle raised by a third (MRQ three
+  fingers): 1.918 V at tt, 100 uA, against 1.928 V, at +1.6 mV of offset at ss_cold, 1 mA;
+  (3) the tail boost removed: 1.936 V at tt, worse. The row stays in signoff/pending with
+  its best figure; the start lag is the one recorded for the line rows at 125 C.
