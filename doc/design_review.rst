@@ -284,11 +284,12 @@ Findings after the sleep landing (B1, D1)
      - fix
      - test or run
      - state
-   * - B1 VIN's return from a sag in dropout overshot to 2.36 V: the gate's excess drive
+   * - B1 VIN's return from a sag in dropout overshoots to 2.36 V: the gate keeps its
+       excess drive
      - high
-     - filtered anti-saturation path into D1 (MAS, MAF, CAF, MAZ)
-     - rows sag_return_peak, sag_return_peak_edge (pending); no-load entry dip open
-     - partly
+     - none yet: five attempts in doc/failures.md; the drawn one broke met line and trim rows
+     - rows sag_return_peak, sag_return_peak_edge (pending)
+     - open
    * - D1 datasheet claimed more than holds: sleep and line events with fs devices at 125 C,
        small steps without their base load
      - low

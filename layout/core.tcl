@@ -17,17 +17,16 @@
 #     109 |  ===|= GATE bus (m3) over VIN bus (m2) =================================+  |
 #         | [M1/M2] [CT] [MLK][drive PMOS rows ][CSL 50x50  ][CSLR 50x50 ] [Rz]-RZM(m4)|
 #         |              [drive NMOS rows     ][sensor row ][CVB 32x32 ]              |
-#         |                [row A: MAL MAB MAF MAZ | MAS x 9, MAP]                    |
-#         | [M5A-H][MTS][MTB][MRN][MRB1/2][MSWL MRNL][MRQ MRPQ][MSWQ MRNQ MRNQS] [CAF]|
+#         | [M5A-H][MTS][MTB][MRN][MRB1/2][MSWL MRNL][MRQ MRPQ][MSWQ MRNQ MRNQS]      |
 #       0 +== VSS bus (m3) =============================================================+
 #         0                                                                          277.5
 #
-# Layers: m1 and m2 inside the device rows, m3 for the trunks, buses and the drive's vertical net
-# columns, m4 for the Cc top plates (RZM), the clamp's BST net, the drive's long runs (VOUT, RZM,
-# NBIAS, BST, SL, SLR, VB, DF), the VOUT port and FB with its VSS shields. The gate net (GATE)
-# runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3 bus over the VIN
-# bus, so most of its wiring capacitance goes to VIN rather than to VSS. No strap crosses the
-# matched gates of the pair and the mirror: their strips drop to tracks beyond the rows.
+# Layers: m1 and m2 inside the device rows, m3 for the trunks, buses and the drive's vertical
+# net columns, m4 for the Cc top plates (RZM), the clamp's BST net, the drive's long runs
+# (VOUT, RZM, NBIAS, BST, SL, SLR, VB), the VOUT port and FB with its VSS shields. The gate net
+# (GATE) runs as an m3 spine over the pass rows' n-wells and VIN straps, and as an m3 bus over
+# the VIN bus, so most of its wiring capacitance goes to VIN rather than to VSS. No strap crosses
+# the matched gates of the pair and the mirror: their strips drop to tracks beyond the rows.
 #
 # Current density, 1 mA at 125 C. The kit's standard-cell tech LEF (sky130_fd_sc_hd, nom)
 # gives at 90 C: met1, met2 2.8 mA/um; met3, met4 6.8 mA/um; via1 0.29 mA, via2 and via3
@@ -465,11 +464,8 @@ V via2 36.5 1.0 57.5 3.4
 #                   MPOG, MPOR x 9 (gates PU) and MRPO x 10 (gates PUR), 1/2 fingers
 #   row N1 (y 82):  MNF MRNF | pull and replica outputs, the same pattern: MNOR x 9 (gates NF)
 #                   and MRNOO x 9 (gates NFR)
-#   row A (y 68.6): anti-saturation path: MAL (0.42/8) | MAB (2/2) | MAF (1/2) | MAZ (10/2) |
-#                   MAS x 9 (10/2, end dummies) | MAP (1/2)
 #   row N2 (y 46):  MRCG MRNS MRNO | MCG MNS MNO | MNOV x 11 (4/2), under CSL (50 x 50 MIM)
 #   east of CSL:    CSLR (50 x 50 MIM, SLR to VSS), CVB (32 x 32, VB to VSS) under it
-#   under row N2:   CAF (32 x 32 MIM, DF to VSS), on the VSS bus
 #   row N3 (y 22):  MRN (2/2) | MRB1 and MRB2 (30/2 each, 3 fingers of 10/2 each)
 #   row N4 (y 19.5): MSWL (2/1) | MRNL (14/2, 2 fingers of 7/2) |
 #                   MRQ x 2 and MRPQ (1/2, one diffusion: MRQ's 2/2 by finger count) |
@@ -607,30 +603,6 @@ R metal4 104.1 36.5 201.8 37.5; Vc via3 201.3 37.0; col 201.3 37.0 41.6 {41.6}
 R metal4 27.5 24.5 122.0 25.6; Vc via3 69.0 24.8; Vc via2 69.0 24.8
 # (a MIM cell's m4 strip on its right side is its bottom plate: BST passes over CT to the line)
 H 81.1 64.7 68.8; Vc via2 65.0 81.1; Vc via3 65.0 81.1; R metal4 33.0 89.5 65.3 90.5; R metal4 64.7 80.8 65.3 90.5
-
-# Anti-saturation path, row A: between the VB track and row N1, over the D1 line (y 60.0).
-# NMOS west of the D1 column, MAS and MAP east of it; no m3 column crosses a gate.
-# Tracks under it VSS and VIN 61.6, PA 60.8, (D1 60.0), DF 59.2, VOUT 58.4; over it NBIAS, DF,
-# PA 75.4. MAS's and MAP's n-wells 2.2 um apart.
-set YA 68.6
-mos nfet 83.06 $YA 0.42 8 {VSS DF} {NBIAS} l {VSS 61.6 DF 59.2} {NBIAS 75.4}   ;# MAL, its 8 um gate between the PR and PFR columns
-mos nfet 91.34 $YA 2 2 {VSS PA} {NBIAS} l {VSS 61.6 PA 60.8} {NBIAS 75.4}      ;# MAB, MRN's copy
-mos nfet 96.62 $YA 1 2 {VSS DF} {DF>} r {VSS 61.6 DF 59.2} {DF 75.4}           ;# MAF, beside its copy MAZ
-mos nfet 101.9 $YA 10 2 {VSS D1} {DF} l {VSS 61.6 D1 60.0} {DF 75.4}           ;# MAZ, D1 strip straight onto the D1 line
-mos pfet 124.0 $YA 10 2 {VOUT VOUT DF VOUT DF VOUT DF VOUT DF VOUT DF DF} \
-    {VOUT< PA PA PA PA PA PA PA PA PA DF>} r {VIN 61.6 DF 59.2 VOUT 58.4} {PA 75.4} ;# MAS x 9, its well on VIN by the ring
-mos pfet 142.23 $YA 1 2 {VIN PA} {PA>} l {VIN 61.6 PA 60.8} {PA 75.4}          ;# MAP, beside its copy MAS
-H 61.6 78.055 106.76; Vc via2 106.5 61.6                               ;# VSS, from the VSS column
-H 61.6 137.075 144.76; Vc via2 144.5 61.6                              ;# VIN, from MRQ's VIN column
-H 60.8 92.295 143.565; H 75.4 123.81 142.42                            ;# PA
-H 75.4 96.43 102.09                                                    ;# DF, MAF to MAZ's gate
-H 75.4 76.45 91.53; col 76.7 24.8 75.4 {75.4}; Vc via3 76.7 24.8       ;# NBIAS, from the tail's m4 run
-H 58.4 104.34 132.205; Vc via2 104.6 58.4; Vc via3 104.6 58.4          ;# VOUT, from its m4 column
-# CAF: 32 x 32 um MIM, top plate (m4) DF, bottom plate (m3) VSS. No room for CVB's m2 bridge:
-# the plate runs into the VSS bus, its top 1.5 um under the VOUT strap and column (capm.11).
-dev cap_mim_m3_1 208.0 19.2 w 32 l 32
-H 59.2 87.015 164.76; col 164.5 30.0 59.2 {59.2}; Vc via3 164.5 30.0  ;# DF, down past CSL (1.5 um)
-wire metal4 0.6 {164.5 30.0 191.8 30.0}                                ;# and east onto CAF
 
 # ------------------------------------------------------------------ 8. buses and ports
 # GATE bus (m3) over the VIN bus (m2): the bus's capacitance goes to VIN, not to the substrate.

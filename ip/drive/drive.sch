@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {drive: transient gate drive. A class-AB VIN slope sensor drives RZM (the Cc side of Rz) and the gate with (Cc + Cgate) dVIN/dt both ways and returns Cc's Miller current at VOUT; a replica of its output chain cancels the idle at the ota's D1; the leaker disarms the start-up clamp once the bias runs; an anti-saturation path lifts the gate while the pass sits in dropout. Ports VIN VSS NBIAS D1 GATE RZM VOUT BST} -300 -420 0 0 0.35 0.35 {}
+T {drive: transient gate drive. A class-AB VIN slope sensor drives RZM (the Cc side of Rz) and the gate with (Cc + Cgate) dVIN/dt both ways and returns Cc's Miller current at VOUT; a replica of its output chain cancels the idle at the ota's D1; the leaker disarms the start-up clamp once the bias runs. Ports VIN VSS NBIAS D1 GATE RZM VOUT BST} -300 -420 0 0 0.35 0.35 {}
 C {iopin.sym} -300 -360 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -340 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=NBIAS}
@@ -343,61 +343,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1760 0 0 {name=CVB W=32 L=32 MF=1 model=c
 C {lab_pin.sym} 2100 1730 0 0 {name=lCVBt lab=VB}
 C {lab_pin.sym} 2100 1790 0 0 {name=lCVBb lab=VSS}
 T {CVB ~2 pF on VB: its step at a mode change spreads over ~20 us, no kick at the gate} 2140 1800 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1980 0 0 {name=MAB L=2 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=lMABa lab=PA}
-C {lab_pin.sym} -20 1980 0 0 {name=lMABg lab=NBIAS}
-C {lab_pin.sym} 20 2010 0 0 {name=lMABb lab=VSS}
-C {lab_pin.sym} 20 1980 0 0 {name=lMABw lab=VSS}
-T {MAB anti-saturation bias: MRN's 2/2 on NBIAS, ~50 nA} 40 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 1980 0 0 {name=MAP L=2 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 440 1950 0 0 {name=lMAPa lab=VIN}
-C {lab_pin.sym} 400 1980 0 0 {name=lMAPg lab=PA}
-C {lab_pin.sym} 440 2010 0 0 {name=lMAPb lab=PA}
-C {lab_pin.sym} 440 1980 0 0 {name=lMAPw lab=VIN}
-T {MAP PMOS diode: PA sits one MAS unit's VSG below VIN} 460 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1980 0 0 {name=MAS L=2 W=10 nf=1 mult=9 m=9
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 1950 0 0 {name=lMASa lab=VOUT}
-C {lab_pin.sym} 820 1980 0 0 {name=lMASg lab=PA}
-C {lab_pin.sym} 860 2010 0 0 {name=lMASb lab=DF}
-C {lab_pin.sym} 860 1980 0 0 {name=lMASw lab=VIN}
-T {MAS VSD sensor, 90 x MAP: source at VOUT, well at VIN, so its current falls e-fold per UT of VSD} 880 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1980 0 0 {name=MAF L=2 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 1950 0 0 {name=lMAFa lab=DF}
-C {lab_pin.sym} 1240 1980 0 0 {name=lMAFg lab=DF}
-C {lab_pin.sym} 1280 2010 0 0 {name=lMAFb lab=VSS}
-C {lab_pin.sym} 1280 1980 0 0 {name=lMAFw lab=VSS}
-T {MAF filter diode: nanoamps, so CAF holds DF for ~10 us} 1300 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 1980 0 0 {name=MAZ L=2 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1700 1950 0 0 {name=lMAZa lab=D1}
-C {lab_pin.sym} 1660 1980 0 0 {name=lMAZg lab=DF}
-C {lab_pin.sym} 1700 2010 0 0 {name=lMAZb lab=VSS}
-C {lab_pin.sym} 1700 1980 0 0 {name=lMAZw lab=VSS}
-T {MAZ 10 x MAF out of D1, one finger: its leakage at 125 C stays below a nanoamp} 1720 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1980 0 0 {name=CAF W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2100 1950 0 0 {name=lCAFt lab=DF}
-C {lab_pin.sym} 2100 2010 0 0 {name=lCAFb lab=VSS}
-T {CAF ~2 pF: line and load edges pass, a sag is caught, and the hold outlasts a 10 us VIN return} 2140 2020 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MAL L=8 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 0 {name=lMALa lab=DF}
-C {lab_pin.sym} -20 2200 0 0 {name=lMALg lab=NBIAS}
-C {lab_pin.sym} 20 2230 0 0 {name=lMALb lab=VSS}
-C {lab_pin.sym} 20 2200 0 0 {name=lMALw lab=VSS}
-T {MAL weak sink on NBIAS: DF rests at ground against MAS's junction leakage} 40 2240 0 0 0.16 0.16 {}

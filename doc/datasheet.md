@@ -29,7 +29,7 @@ in the macro for them. SLEEP passes a level shifter with no static current.
 
 | condition | min | typ | max | note |
 |---|---|---|---|---|
-| VIN | 2.0 | 3.3 | 5.5 V | below 2.0 V VOUT follows VIN less the dropout, ~80 mV less in a deep sag (the anti-saturation path); a return from a sag: see Transient behaviour |
+| VIN | 2.0 | 3.3 | 5.5 V | below 2.0 V VOUT follows VIN less the dropout; a fast return from below 2.0 V overshoots past 1.90 V (Transient behaviour) |
 | load current, active | 0 | | 1 mA | sinks only; no minimum load |
 | load current, sleep | 0 | | 100 uA | pull SLEEP low before drawing more |
 | junction temperature | -40 | | 125 C | |
@@ -193,15 +193,15 @@ Run S unless said; rows named in brackets.
   1.71 to 1.72 V.
 - Restart after VIN dips to 0, 0.5, 0.8 or 1.0 V for 200 us: VOUT is back above 1.71 V 2 to
   67 us after VIN returns (restart_time).
-- Return from a sag below the supply range (VIN 3.3 V down to 1.3, 1.6 or 1.75 V in 10 us,
-  200 us held, back in 10 us, at 0, 100 uA and 1 mA): VOUT peaks at 1.836 to 1.875 V over the
-  three corners (sag_return_peak, limit 1.90 V; signoff sim of the brownout bench on the
-  drawn core at every corner, not run S) and is back within 1% 29 to 39 us after VIN
-  returns. After a sag to 1.9 V, where the loop still regulates, the return is a line step
-  and peaks at 1.908 to 1.913 V: **this case fails the 1.90 V limit** (sag_return_peak_edge,
-  pending). With no load VOUT dips on entering the sag, to 0.82 V at ss_cold for a sag to
-  1.3 V and to 1.2 to 1.3 V for a sag to 1.75 V, before it settles ~80 mV below VIN (open;
-  BOR_N falls).
+- Return from a sag below the supply range (VIN 3.3 V down to 1.3, 1.6, 1.75 or 1.9 V in
+  10 us, 200 us held, back in 10 us, at 0, 100 uA and 1 mA): **this fails the startup row's
+  1.90 V.** After a sag in dropout the gate keeps the drive it had there, and VOUT follows
+  VIN up to 2.36 V at tt with no load after a sag to 1.75 V (1.87 to 2.36 V over the sags
+  and loads at tt; signoff sim of the brownout bench on the extracted core, not run S); after
+  a sag to 1.9 V, where the loop still regulates, the return is a line step and peaks at
+  1.93 V (sag_return_peak, sag_return_peak_edge; pending). Dips to 1.0 V and below restart
+  cleanly (above). BOR_N does not cover the case: in a sag to 1.75 V VOUT stays above the
+  flag's threshold.
 
 ![load ramp](plots/load_ramp.png)
 
@@ -254,7 +254,7 @@ in a transient, so the transient figures above carry none.
 
 The drawn core is 277.5 x 282.5 um (0.0784 mm2): pass array, Cc (nine 50 x 50 um MIM units), Rz in its ring, the
 error amplifier's common-centroid pair and interdigitated mirror, the start-up clamp and the
-gate drive with its sense capacitors and the anti-saturation path (doc/layout.md). The level shifter, bias, divider, tap
+gate drive with its sense capacitors (doc/layout.md). The level shifter, bias, divider, tap
 tree, flag and the 100 pF load (twenty 50 x 50 um MIM units) are not drawn yet.
 
 ![layout](core_layout.png)
@@ -262,8 +262,8 @@ tree, flag and the 100 pF load (twenty 50 x 50 um MIM units) are not drawn yet.
 ## What is open
 
 From `signoff/pending` (reasons and best figures there; recorded attempts in
-doc/failures.md): the return from a sag to 1.9 V, the fast load step and release rows,
-the line events at 125 C with slow
+doc/failures.md): the return from a sag below the supply range, the fast load step and
+release rows, the line events at 125 C with slow
 devices, the load step in sleep at ff_hot, and the line events in sleep. Every row of the
 specification, the sleep rows of the locked limits among them, is met at every corner.
 

@@ -108,36 +108,6 @@ on the schematic as committed; they are not a sign-off figure.
 - Not covered: fast load events (release, 1 us load step) and the line rise at ff_hot; see
   doc/failures.md and signoff/pending.
 
-## Anti-saturation path
-
-In a sag below the supply range the loop cannot hold VOUT, and the ota pulls the gate to
-its floor: the pass then carries far more drive than the load needs (VSG 1.38 V at tt,
-1.6 V, 100 uA, against 0.97 V at 3.3 V). When VIN comes back the gate keeps that excess for
-microseconds and VOUT follows VIN. We limit the excess at its source: a path that lifts the
-gate whenever the pass sits in dropout, that is whenever VSD is small.
-
-- Sensor MAS (9 x 10/2 PMOS): source at VOUT, gate on PA, n-well at VIN. PA is the diode
-  MAP (1/2) fed ~50 nA by MAB (MRN's copy on NBIAS), so MAS at VSD = 0 carries about 90
-  times MAP's current and each UT of VSD cuts it by e (the well at VIN adds the body
-  effect to the source's own shift: the slope is UT, not n UT).
-- Filter MAF (1/2 diode) and CAF (~2 pF): the sensor's nanoamps charge CAF, so a VSD dip of
-  a few microseconds (line and load edges at VIN 2.0 V bring VSD down to tens of mV) moves
-  DF little, while a sag lasting tens of microseconds lifts it fully. The same charge holds
-  DF through VIN's 10 us return.
-- Output MAZ (one 10/2, 10 x MAF) sinks from the mirror's diode node D1: M4 copies it into
-  the gate, so the gate rises by the current that balances the ota's tail, and no device
-  joins the gate and VOUT (a PMOS from VOUT to the gate would also conduct backwards while
-  the gate sits near VIN, as after the clamp releases). We keep MAZ to one finger and put
-  the gain in MAS: MAZ's off current at 125 C reaches D1, and in sleep, with a 62 nA tail,
-  a nanoamp there moves VOUT by about a millivolt (three fingers: sleep shift at ff_hot
-  -0.50% against -0.41%, scratch). MAL (0.42/8 on NBIAS) holds DF at ground against
-  MAS's junction leakage.
-- Threshold: MAZ balances the 2 uA tail at VSD = UT ln(900 x 50 nA / 2 uA), ~80 mV at
-  27 C; in a deep sag VOUT therefore sits that far below VIN. At VIN 2.0 V (VSD 0.2 V) the
-  path leaks 900 x 50 nA x exp(-0.2 V / UT) into D1: ~130 nA at 125 C, which moves VOUT by
-  about -13 mV there (scratch deck, ff, 125 C).
-- Cost: ~50 nA of quiescent current (MAB), nothing in regulation above ~2.3 V of VIN.
-
 ## Sleep mode
 
 Sleep keeps the domain regulated up to 100 uA, so we scale every standing current of the

@@ -283,7 +283,7 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
 - Fix: the schematic names the fingers (W = 1, mult = 2), MRQ is two fingers and MRNQ the
   minimum width: 4.86 uA (run S).
 
-## VOUT overshoot on VIN's return from a sag in dropout
+## VOUT overshoot on VIN's return from a sag in dropout (open)
 - Symptom: brownout bench (VIN 3.3 V down to 1.3 to 1.9 V in 10 us, held 200 us, back in
   10 us): VOUT peaked at 2.360 V at tt with no load after a sag to 1.75 V, 2.251 V at
   100 uA (signoff sim, extracted core at faa560c); the startup row allows 1.90 V.
@@ -292,9 +292,9 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   excess drive while VIN comes back, so VOUT follows VIN until the ota has lifted the gate
   by the excess at its tail current. The start-up clamp stays disarmed: the bias runs down
   to ~1.2 V of VIN, so the leaker holds BST at VIN.
-- Attempts (scratch decks of the extracted core with devices added to its netlist, ngspice
-  45 with signoff's start-up file, sags to 1.3 / 1.6 / 1.75 V at 0 / 100 uA / 1 mA, the
-  worst peak over tt, ss_cold and ff_hot unless said):
+- Attempts 1 to 4 in scratch decks of the extracted core with devices added to its netlist
+  (ngspice 45 with signoff's start-up file; sags to 1.3 / 1.6 / 1.75 V at 0 / 100 uA /
+  1 mA; the worst peak over tt, ss_cold and ff_hot unless said), the fifth drawn:
   1. A PMOS from VOUT to the gate, gate on the leaker's bias node PR, well at VIN (its
      current falls e-fold per UT of VSD): 2.17 V (100 um), 2.02 V (200 um), 1.96 V (400 um,
      tt) down to 1.92 V (800 um); its gate capacitance on PR delayed the leaker, and the
@@ -311,27 +311,23 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
      into VOUT): 1.89 to 1.92 V with a gain of 3; at ss_cold the line bench's falling edge
      (VIN back to 2.0 V, where VSD dips to tens of mV) then pulsed BOR_N twice and the
      release dip fell from 1.751 to 1.553 V; with the gain cut to 1 the sags peaked at
-     2.12 V again. A static threshold cannot lie both below the tens of millivolts of VSD
-     that line and load edges give at VIN 2.0 V and above what a sag needs.
-- Fix: attempt 4 with a filter. The sensor's current charges ~2 pF through a diode of
-  nanoamps (MAF, CAF), so edges of a few microseconds pass and a sag is caught; the filter
-  also holds the gate up through the 10 us return, so VOUT comes back from below instead of
-  following VIN. MAZ is one finger, the gain sits in MAS (9 fingers): with three MAZ
-  fingers its leakage at 125 C moved VOUT in sleep (sleep_shift -0.50% at ff_hot,
-  scratch). On the drawn core the sags in dropout peak at 1.836 to 1.865 V (ss_cold; tt
-  and ff_hot up to 1.863 and 1.875 V; signoff sim of the brownout bench at every corner).
-
-## VOUT dips on entering a sag at no load (open)
-- Symptom: brownout bench with no load: as VIN falls below ~1.8 V, VOUT drops to 0.82 V
-  (ss_cold, sag to 1.3 V), 1.21 V (ss_cold, 1.75 V) and 1.33 V (tt, 1.75 V) before it
-  settles ~80 mV below VIN; at 100 uA and 1 mA it does not (signoff sim, drawn core).
-  Before the anti-saturation path VOUT followed VIN down and dipped after the return
-  instead (1.45 V at tt, 1.75 V).
-- Cause: at no load VOUT stays above the falling VIN, so VSD turns negative and the sensor
-  conducts tens of times its threshold current; MAZ lifts the gate to VIN at once, and the
-  ota then brings it back at its 2 uA tail (~25 us) while VOUT discharges at ~20 mV/us.
-- Not mended: the mend we see is a cap on MAZ's current a little above the tail (an NBIAS
-  copy in its source), so the gate is lifted at ~1 uA / 57 pF instead of at once.
+     2.12 V again.
+  5. Attempt 4 with a filter, drawn into the core and run in CI at db39f0b (`.ci/run` on a
+     clean clone): MAS (9 x 10/2 PMOS, source VOUT, well VIN, gate on a 50 nA diode) into a
+     nanoamp diode with ~2 pF (MAF, CAF), out of D1 through one 10/2 (MAZ). The sags in
+     dropout peaked at 1.836 to 1.875 V at the three corners (the row met), but met rows
+     broke: line_dip 1.593 V at ff_hot and line_dip_hot 1.560 V (ss, 125 C), both at no load,
+     line_flag 2 edges at tt, bor_falls_sleep and bor_rises_sleep 2 edges at ff_hot, and
+     the trim and codes benches at ss_cold no longer settled at VIN 2.0 V, -40 C (VOUT moved
+     0.69 mV over the last window). At no load VOUT also dipped on entering a sag (0.82 V at
+     ss_cold for a sag to 1.3 V) as the sensor, with VSD negative, lifted the gate at once.
+- Why it stays open: the sensor's threshold is UT ln(gain), so it scales with temperature
+  (~80 mV at 27 C, ~110 mV at 125 C), while at VIN 2.0 V the loop regulates with VSD
+  0.2 V and line and load edges take VSD to tens of mV. No threshold we tried both clears
+  those edges at 125 C and catches a sag at -40 C; the filter that separated them by time
+  is what left the ss_cold runs unsettled. The next step we see is a sensor referred to the
+  pass's own saturation (a replica finger) instead of to a fixed VSD, with its lift capped a
+  little above the tail. Not in the circuit; the row stays in signoff/pending.
 
 ## VIN's return from the edge of dropout (open)
 - Symptom: brownout bench, sag to 1.9 V: VOUT peaks at 1.93 V at tt at every load
@@ -342,9 +338,9 @@ the line (VIN 2.0 -> 5.5 -> 2.0 V in 10 us), release/loadstep and startup decks.
   and 0.2 V, tt) while the slope drive lags VIN in the first ~0.3 us (VSG +5 mV), so VOUT
   rises ~130 mV before the ota and the drive catch it: the line-step overshoot of the
   line_step_peak row (1.936 to 1.977 V at 0.33 V/us, limit 1.98 V), seen against 1.90 V.
-- Attempts: (1) the anti-saturation path above, which barely acts at VSD 0.1 V: 1.908 /
-  1.909 / 1.913 V at ss_cold / tt / ff_hot (signoff sim, drawn core); scratch decks of the
-  extracted core for the others: (2) the slope sensor's idle raised by a third (MRQ three
+- Attempts: (1) the filtered anti-saturation path of attempt 5 above, which barely acts at
+  VSD 0.1 V: 1.891 to 1.913 V over the corners and loads (CI at db39f0b, drawn core); scratch
+  decks of the extracted core for the others: (2) the slope sensor's idle raised by a third (MRQ three
   fingers): 1.918 V at tt, 100 uA, against 1.928 V, at +1.6 mV of offset at ss_cold, 1 mA;
   (3) the tail boost removed: 1.936 V at tt, worse. The row stays in signoff/pending with
   its best figure; the start lag is the one recorded for the line rows at 125 C.

@@ -8,8 +8,8 @@ layer colours); not drawn by hand. The outlined rectangle is the transient gate 
 
 ## What is drawn where
 
-Every device of ota, pass and drive is drawn (316 PMOS and 77 NMOS fingers with the dummies,
-14 MIM units, one resistor). Each row is one device of the kit's generator with its guard ring;
+Every device of ota, pass and drive is drawn (304 PMOS and 73 NMOS fingers with the dummies,
+13 MIM units, one resistor). Each row is one device of the kit's generator with its guard ring;
 the script paints the straps, tracks and vias by hand. CSLR and CVB, east of CSL, moved Rz east
 of them and widened the core by 14.3 um (from 263.2 um; +5.4% in area); the height is unchanged.
 
@@ -23,7 +23,7 @@ of them and widened the core by 14.3 um (from 263.2 um; +5.4% in area); the heig
 | pass | MCL (50 x 4/1), MCD (2/1) | y 112..119, under pass row 0 | one row, odd strips GATE, even VIN; MCD abuts its end with its pad level with MCL's, so one m1 bar carries BST |
 | pass | Cc (9 x 50x50 MIM), Rz (0.35/48) | Cc x 104..262, y 127..281; Rz x 273..275, y 47..101 | Cc top plates (m4) RZM, bottom plates (m3) VOUT; Rz in its own p-tap ring east of CSLR, top end on the GATE bus (narrowed to 1 um east of the VIN bus), bottom end RZM (m4 up its east side into the RZM line at y 106) |
 | pass | CT (22x22 MIM) | x 35..59, y 66..88 | top plate BST (m4 line up to the clamp row), bottom plate VSS (m3 down to y 5.3, then m2 onto the VSS bus) |
-| drive | 39 transistor instances (with MTB1, MTB2 above: 41), CSL and CSLR (50x50 MIM), CVB and CAF (32x32 MIM) | x 64..273, y 3..107; CSL x 166..218, CSLR x 219..272, both y 54..105; CVB x 228..263, y 14..46; CAF x 191..225, y 3..35 | seven rows, below; CSLR beside CSL at the same height, CVB under CSLR, CAF under row N2 |
+| drive | 33 transistor instances (with MTB1, MTB2 above: 35), CSL and CSLR (50x50 MIM), CVB (32x32 MIM) | x 64..273, y 6..107; CSL x 166..218, CSLR x 219..272, both y 54..105; CVB x 228..263, y 14..46 | six rows, below; CSLR beside CSL at the same height, CVB under CSLR |
 
 The drive's rows (all g5v0d10v5, L = 2 um unless said); each strip drops an m1 stub to an m2
 track of its net under the row, each gate run rises to a track over it, and nets between rows
@@ -34,7 +34,6 @@ run as m3 columns:
 | P1, y 101 | MLK (2 x 18/1, y 92.5) / MRP / MRPFO MRPF / MPF / MPFO, MPFV x 9 / MPU MRPU |
 | P2, y 91 | MPOG, MPOR x 9 (gates PU) and MRPO x 10 (gates PUR), 1/2, one diffusion in the order P R R P P R R ... P between two dummies: both sets have their centroid at the row's centre |
 | N1, y 82 | MNF MRNF / MNOR x 9 (gates NF) and MRNOO x 9 (gates NFR), the same order between two dummies: centroids 0.06 finger either side of the row's centre |
-| A, y 68.6 | MAL (0.42/8) / MAB (2/2) / MAF (1/2) MAZ (10/2), west of the D1 column, MAZ's one D1 strip on the D1 line (m2, y 60) / MAS (9 x 10/2, one diffusion, end dummies) beside MAP (1/2), same orientation, wells 2.2 um apart; PA, DF, VOUT, VIN, VSS tracks under the row, NBIAS, DF, PA over it; DF down an m3 column at x 164.5 and east in m4 onto CAF |
 | N2, y 46 | MRCG MRNS MRNO / MCG MNS MNO / MNOV x 11 (4/2), under CSL |
 | N3, y 22 | MRN (2/2) / MRB1 and MRB2 (30/2 each, 3 x 10/2 each, one diffusion) |
 | N4, y 19.5 | MSWL (2/1) / MRNL (14/2 as 2 x 7/2) / MRQ and MRPQ in one diffusion of three 1/2 fingers, strips VIN VB VIN PQ (MRQ two, so its 2/2 is set by finger count against MRPQ's one; the row kept its east end, so 4.6 um lie free west of it), its own n-well 2.5 um from MSWQ's ring / MSWQ (2/1) / MRNQ (0.42/2) / MRNQS (2/16), x 145..173: QS a track from MSWQ to MRNQ, PQ on from MRPQ, SLPN up an m3 column at x 145.6, VSS into the column at x 176.6 |

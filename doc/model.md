@@ -249,11 +249,6 @@ sleep bench at tt only.
   the first stage's tail while VIN moves, so in the circuit ilim grows during a line edge;
   the model's ilim stays. The AC bench cannot see it (the slope drive, above), and no row of
   the model covers a line edge.
-- **The anti-saturation path** (MAS, MAF, CAF, MAZ) is not in the model. It acts only
-  while VSD is below ~0.1 V for tens of microseconds, in a sag below the supply range; the
-  model's first stage still pulls the gate down with its whole output current there, so on
-  VIN's return from such a sag the model overshoots like the circuit before the path. No row of
-  the model covers a sag.
 - As before: the pass law is fitted in ln I, so its output conductance at VOUT 1.8 V is off by
   up to 2x near 1 mA (PSRR below 1 kHz, doc/records.md); the drive's slope path is linear,
   one pole and a direct term; the first stage has no internal pole; Cgs, Cgd, Rz and Cc are
